@@ -1,0 +1,66 @@
+# duqshift: double-height level shifters, isolation cells and a quadrature clock for IHP SG13G2
+
+CELLS := duq_lsup_1
+
+PYTHON ?= python3
+KLAYOUT ?= klayout
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT must name the folder that holds ihp-sg13g2)
+endif
+
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export PYTHONDONTWRITEBYTECODE := 1
+
+BUILD := build
+TEMPLATE := template/duq_template.json
+
+.PHONY: all views cdl gds lef template update test unit signoff clean
+
+all: views
+
+views: $(BUILD)/template/duq_template.json cdl gds lef
+
+cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
+gds: $(CELLS:%=$(BUILD)/gds/%.gds)
+lef: $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/duq_double.lef
+template: $(BUILD)/template/duq_template.json
+
+# template from the kit's LEF, GDS and rule values
+$(BUILD)/template/duq_template.json: template/make_template.py duqshift/kit.py
+	$(PYTHON) template/make_template.py -o $@
+
+# CDL from the schematic
+$(BUILD)/cdl/%.cdl: xschem/%.sch duqshift/cdl.py
+	$(PYTHON) -m duqshift.cdl $< -o $@
+
+# layout from its script
+$(BUILD)/gds/%.gds: layout/%.py duqshift/draw.py $(TEMPLATE)
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -zz -rd output=$@ -r $<
+
+# LEF from the layout
+$(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cdl/%.cdl duqshift/lef.py $(TEMPLATE)
+	$(PYTHON) -m duqshift.lef --gds $< --cdl cdl/$*.cdl --cell $* -o $@
+
+$(BUILD)/lef/duq_double.lef: duqshift/lef.py $(TEMPLATE)
+	$(PYTHON) -m duqshift.lef --site -o $@
+
+# copy the rebuilt generated views over the committed ones
+update: views
+	cp $(BUILD)/template/duq_template.json template/
+	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
+	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/duq_double.lef lef/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	$(SIGNOFF) run signoff/duqshift.toml
+
+test: views unit signoff
+
+clean:
+	rm -rf $(BUILD)

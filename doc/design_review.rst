@@ -1,0 +1,144 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the requirements and
+the plan. They worked concrete cases by hand calculation and small ngspice runs of
+schematic-level circuits with the kit's models. A second set of cases came later, from reading
+the plan and the specification only. The table keeps every case that held, what was changed and
+what covers it now. Where the covering part is not built yet, the row names it and the case
+stands on the pending list (signoff/pending).
+
+Plan review
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A single-ended static latch makes its complement node one loop inverter later (30 to
+       46 ps at tt), which is 11 to 16 degrees at 1 GHz phases against 3.
+     - high
+     - Differential static latches that write both nodes at once, four identical output
+       buffers, and a quad bench that prints the skew within each output pair.
+     - Waits for duq_div2q_1 and the quad bench (pending rows quad_*).
+   * - 2
+     - A thin NMOS behind a thick cascode gives no more current than the thick NMOS alone, so
+       the planned sizing was about ten times optimistic.
+     - medium
+     - Thick NMOS pull-downs driven from the 1.2 V inverters, effort on the pull-up side,
+       sizing from about 20 uA/um at ss.
+     - duq_lsup_1 schematic runs in doc/design_notes.md. The toggle bench on the extracted
+       netlist comes with the next issue (pending rows lsup_1_*).
+   * - 3
+     - X taken from one internal node follows a fast pull-down on one edge and a weak pull-up
+       on the other, with 30 to 472 ps of skew at tt.
+     - high
+     - Pulsed pull-ups with weak keepers, so that both internal nodes switch fast and X sees
+       the same number of stages on both edges. Variants with their skews are in
+       doc/design_notes.md.
+     - doc/design_notes.md at tt, ss, VDDH 3.6 V and sf. The toggle rows wait for the bench.
+   * - 4
+     - A 250 ps phase peaked at 82% of VDDH through a DCVS that met its toggle rows, and no
+       row judged the 3.3 V phases.
+     - high
+     - Chain bench and rows on the whole phase path at VDDH. The toggle bench prints the
+       shortest pulse that reaches 90%.
+     - The 25% pulse runs in doc/design_notes.md. The chain rows wait for the block.
+   * - 5
+     - The down-shifter's thick inverter on VDD has unequal edges (123 to 327 ps of skew).
+     - high
+     - Thick stage sized for equal delays or a skewed restoring stage, with fs and sf in
+       make corners.
+     - Waits for duq_lsdn_1 (pending rows lsdn_1_*).
+   * - 6
+     - Some kit wells reach 0.30 um past their cell's side, which leaves 1.74 um of PWell
+       next to an island placed for 0.24 um.
+     - high
+     - make_template.py takes the worst reach over every kit cell, the island keeps
+       NW.b1 + reach from a side edge, and library.abuts names sg13g2_o21ai_1,
+       sg13g2_nor2b_1 and sg13g2_dlhq_1.
+     - tests/test_template.py (reach over cells in both orders, a case just past 0.30 um,
+       the clearance by hand) and the abutment check of signoff run.
+   * - 7
+     - Under an island-wide ThickGateOx the planted thin PMOS extracts as thick, so the
+       hvgate fault is not caught.
+     - medium
+     - ThickGateOx per device, merged only where two are closer than TGO.e.
+     - duq_lsup_1 layout (draw.Cell.merge_thick_oxide). The fault waits for the hvgate
+       check (pending row plan:fault:lv_on_3v3).
+   * - 8
+     - Bench and Liberty names differed from the specification.
+     - medium
+     - The specification's names throughout.
+     - signoff run finds each locked row's figure name in the pending list until its bench
+       exists.
+   * - 9
+     - The thick-oxide share of 1.10 of VDDH passes a gate at 3.6 V, and 0.40 um PMOS are
+       under the rated length.
+     - medium
+     - Thin-oxide rows in volts, thick devices that see VDDH at 0.6 um (NMOS) and 0.5 um
+       (PMOS), checked by hvgate.
+     - Every thick device of duq_lsup_1 is drawn at these lengths (cdl/duq_lsup_1.cdl).
+       The soa and hvgate rows wait for their benches.
+   * - 10
+     - The VDDH strap and pins carry more than the current density allows at minimum width.
+     - medium
+     - A Metal4 strap of 1.2 um at the feed, two vias a level in _2 cells and three in _4.
+     - The via counts are in template/duq_template.json. The hand calculation waits for the
+       block.
+   * - 11
+     - With VDD off only one crossing is isolated.
+     - medium
+     - VDD always on in the central-cell block, and every phase through duq_lsupiso_1 later.
+     - Waits for duq_lsupiso_1 and the vddoff bench.
+   * - 12
+     - A second routing run breaks the CI budget.
+     - medium
+     - One block that grows with the library.
+     - doc/ci_time.md.
+   * - 13
+     - The block's phase paths were unequal and READY was wrong.
+     - low
+     - Identical phase paths, READY is SLEEP_H brought down.
+     - Waits for the block.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The flow buffers ports and repairs nets with thin-oxide kit buffers on VDD, which would
+       put a thin gate on SLEEP_H and on each 3.3 V phase. Nothing would see it.
+     - high
+     - The block turns port buffering off, sets dont_touch on every VDDH-level net and on
+       the phase paths, and the hvgate search also runs on the routed netlist.
+     - Not built yet. Pending row plan:block:no_thin_on_vddh.
+   * - 2
+     - The chain runs only at 3.3 V (tt) and 3.0 V (ss). A shifter that needs a 2 ns pulse at
+       3.6 V passes every row and swallows the phases in the block.
+     - high
+     - The chain bench also runs at VDDH = 3.6 V at each corner's chain_clk_mhz and prints the
+       worse phase, width and gap.
+     - Not built yet. Pending row plan:bench:chain_at_3v6. The 3.6 V runs of duq_lsup_1 in
+       doc/design_notes.md include a 25% pulse.
+   * - 3
+     - With VDD off, the monitor (duq_isohi_1, duq_lsup_4) and the ISO echo (duq_lsup_2) are
+       not isolated, and plain up-shifters drift to an undefined output.
+     - medium
+     - A weak thick-oxide NMOS keeper in the plain up-shifters, so that they hold the level
+       set before VDD falls, and duq_lsup_2 and duq_lsup_4 in the vddoff bench.
+     - Not built yet. Pending row plan:cell:plain_shifter_keeper.

@@ -1,0 +1,21 @@
+VERSION 5.7 ;
+LAYER Metal1
+  TYPE ROUTING ;
+  DIRECTION HORIZONTAL ;
+  PITCH 0.42 ;
+  OFFSET 0.0 ;
+  WIDTH 0.16 ;
+END Metal1
+
+LAYER Via1
+  TYPE CUT ;
+END Via1
+
+LAYER Metal2
+  TYPE ROUTING ;
+  DIRECTION DIAGONAL ;
+  PITCH 0.48 ;
+  OFFSET 0.0 ;
+  WIDTH 0.20 ;
+END Metal2
+END LIBRARY

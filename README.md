@@ -1,0 +1,47 @@
+# duqshift
+
+duqshift is a small cell library for IHP SG13G2 that carries CMOS clock phases from the 1.2 V
+core into a 3.3 V domain. It holds double-height level shifters, isolation cells and a
+quadrature divider with 25%-duty NOR gates, all of which abut the kit's sg13g2_stdcell cells
+and are placed by OpenROAD beside them. Each cell is drawn by its own klayout.db script from the
+kit's SG13_dev PCells, and no kit cell is copied or renamed.
+
+## Cells
+
+| Cell | Function | Supplies | State |
+|---|---|---|---|
+| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn, characterisation open |
+| duq_lsup_2, duq_lsup_4 | X = A, stronger drives | VDD, VDDH, VSS | planned |
+| duq_lsupiso_1 | X = A & !ISO, held low with VDD off | VDD, VDDH, VSS | planned |
+| duq_lsdn_1, duq_lsdn_4 | X = A, 3.3 V to 1.2 V | VDD, VSS | planned |
+| duq_isolo_1, duq_isohi_1 | isolation, output held low or high | VDD, VSS | planned |
+| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | planned |
+| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | planned |
+
+A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
+the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The
+3.3 V supply VDDH enters on a Metal4 bar inside the cell, at the same x in every VDDH cell.
+doc/design_notes.md explains the circuits and doc/design_review.rst the review of the plan.
+
+## Set-up
+
+    make          # builds the template, CDL, layouts and LEF into build/
+    make test     # builds, runs the unit tests and then signoff on the result
+
+`make update` copies the rebuilt generated views (template, CDL, LEF) over the committed ones.
+`.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
+Debian packages, runs `make test` and prints signoff/pending.
+
+## Tools
+
+The flow needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30 with its Python
+module, xschem 3.4, ngspice 45, Magic 8.3 and Netgen, and Python 3.11 with pytest and numpy.
+
+Sign-off is the `signoff` command, which must be installed on the machine. It is configured by
+signoff/duqshift.toml, which includes the locked specification signoff/duqshift.limits.toml.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
+item stands in signoff/pending with its reason.
+
+The requirements name klayout-pex or Magic 8.3 for extraction. We use Magic 8.3, through
+`signoff extract`, because the characterisation must run on the very netlist that signoff
+simulates again.
