@@ -17,7 +17,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 BUILD := build
 TEMPLATE := template/duq_template.json
 
-.PHONY: all views cdl gds lef template update test unit signoff clean
+.PHONY: all views cdl gds lef template update test unit wells signoff clean
 
 all: views
 
@@ -57,10 +57,14 @@ update: views
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# NW.b1 between wells of different supplies, which the kit deck does not see inside a cell
+wells: gds
+	@for cell in $(CELLS); do $(PYTHON) -m duqshift.wells $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
+
 signoff: views
 	$(SIGNOFF) run signoff/duqshift.toml
 
-test: views unit signoff
+test: views unit wells signoff
 
 clean:
 	rm -rf $(BUILD)

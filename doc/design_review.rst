@@ -33,23 +33,27 @@ Plan review
      - medium
      - Thick NMOS pull-downs driven from the 1.2 V inverters, effort on the pull-up side,
        sizing from about 20 uA/um at ss.
-     - duq_lsup_1 schematic runs in doc/design_notes.md. The toggle bench on the extracted
-       netlist comes with the next issue (pending rows lsup_1_*).
+     - The sizing runs of duq_lsup_1 in doc/design_notes.md, which use 4.2 um thick pull-downs
+       driven from the thin inverters. The toggle rows wait for the bench (pending rows
+       lsup_1_*).
    * - 3
      - X taken from one internal node follows a fast pull-down on one edge and a weak pull-up
        on the other, with 30 to 472 ps of skew at tt.
      - high
-     - Pulsed pull-ups with weak keepers, so that both internal nodes switch fast and X sees
-       the same number of stages on both edges. Variants with their skews are in
-       doc/design_notes.md.
-     - doc/design_notes.md at tt, ss, VDDH 3.6 V and sf. The toggle rows wait for the bench.
+     - Pulsed pull-ups with weak keepers and a split output (NMOS on n1, PMOS on n2i), so that
+       each edge of X waits for one pull-down and one pull-up. Eight variants with their skews
+       are in doc/design_notes.md.
+     - Schematic runs at tt, ss, VDDH 3.6 V and sf (skew -70 to -13 ps at the toggle rate) and
+       a quick run on the extracted netlist (43 ps at tt, 20 ps at ss), both in
+       doc/design_notes.md. The toggle rows wait for the bench.
    * - 4
      - A 250 ps phase peaked at 82% of VDDH through a DCVS that met its toggle rows, and no
        row judged the 3.3 V phases.
      - high
      - Chain bench and rows on the whole phase path at VDDH. The toggle bench prints the
        shortest pulse that reaches 90%.
-     - The 25% pulse runs in doc/design_notes.md. The chain rows wait for the block.
+     - The 25% pulse cases in doc/design_notes.md (500 ps at tt and 1250 ps at ss pass on the
+       schematic, 250 ps is lost). The chain rows wait for the block.
    * - 5
      - The down-shifter's thick inverter on VDD has unequal edges (123 to 327 ps of skew).
      - high
@@ -70,22 +74,23 @@ Plan review
        hvgate fault is not caught.
      - medium
      - ThickGateOx per device, merged only where two are closer than TGO.e.
-     - duq_lsup_1 layout (draw.Cell.merge_thick_oxide). The fault waits for the hvgate
-       check (pending row plan:fault:lv_on_3v3).
+     - duq_lsup_1 layout (duqshift/draw.py, Cell.merge_thick_oxide). The fault waits for the
+       hvgate check (pending row plan:fault:lsup_1_lv_on_3v3).
    * - 8
      - Bench and Liberty names differed from the specification.
      - medium
      - The specification's names throughout.
-     - signoff run finds each locked row's figure name in the pending list until its bench
-       exists.
+     - signoff/duqshift.toml includes the locked specification unchanged, and every row
+       stands in signoff/pending under its own name until its bench exists.
    * - 9
      - The thick-oxide share of 1.10 of VDDH passes a gate at 3.6 V, and 0.40 um PMOS are
        under the rated length.
      - medium
      - Thin-oxide rows in volts, thick devices that see VDDH at 0.6 um (NMOS) and 0.5 um
        (PMOS), checked by hvgate.
-     - Every thick device of duq_lsup_1 is drawn at these lengths (cdl/duq_lsup_1.cdl).
-       The soa and hvgate rows wait for their benches.
+     - Every thick device of duq_lsup_1 is drawn at these lengths or longer
+       (cdl/duq_lsup_1.cdl, checked by signoff's lvs). The soa and hvgate rows wait for their
+       benches.
    * - 10
      - The VDDH strap and pins carry more than the current density allows at minimum width.
      - medium
@@ -101,7 +106,7 @@ Plan review
      - A second routing run breaks the CI budget.
      - medium
      - One block that grows with the library.
-     - doc/ci_time.md.
+     - doc/ci_time.md, with the measured stages of one CI run.
    * - 13
      - The block's phase paths were unequal and READY was wrong.
      - low
@@ -142,3 +147,38 @@ Cases from the second review
      - A weak thick-oxide NMOS keeper in the plain up-shifters, so that they hold the level
        set before VDD falls, and duq_lsup_2 and duq_lsup_4 in the vddoff bench.
      - Not built yet. Pending row plan:cell:plain_shifter_keeper.
+
+Found during the work on duq_lsup_1
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The plan counted on the kit deck's NW.b1 to catch the well fault inside one cell. The
+       deck's well nets run through transistor channels, so a copy of duq_lsup_1 with the
+       island 1.795 um (and 1.3 um) from the 1.2 V NWell passed drc.
+     - high
+     - Our own well check (duqshift/wells.py, make wells) cuts source and drain at the gate
+       and requires NW.b1 between wells of different supplies.
+     - tests/test_wells.py (1.80 and 1.795 um in both orders) and the fault
+       lsup_1_island_gap_wells. The drc fault stays pending with a 'tool:' reason.
+   * - 2
+     - Pass and fail of the toggle bench are not monotonic in frequency. A bisection stepped
+       over a failing band and reported 1126 MHz for a cell that fails at 750 MHz.
+     - medium
+     - The toggle rate is confirmed on a grid below the bisected value.
+     - The sizing runs in doc/design_notes.md. The project's toggle bench waits for the next
+       issue (pending row plan:bench:toggle_grid).
+   * - 3
+     - The kit's ntap1 PCell draws nBuLay, which must stay 2.2 um from a 1.2 V NWell of
+       another net (NBL.d), more than the island clearance of the template.
+     - low
+     - The island is tied by an n+ strip as the kit's cells tie their wells, with no nBuLay.
+     - duq_lsup_1 drc and abutment in signoff run.

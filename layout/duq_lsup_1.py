@@ -18,15 +18,15 @@ CELL = "duq_lsup_1"
 
 # devices as in xschem/duq_lsup_1.sch: PCell, total width, length, fingers
 DEVICES = {
-    "M1": ("nmos", 0.74, 0.13, 1), "M2": ("pmos", 1.12, 0.13, 1),
-    "M3": ("nmos", 0.74, 0.13, 1), "M4": ("pmos", 1.12, 0.13, 1),
+    "M1": ("nmos", 0.7, 0.13, 1), "M2": ("pmos", 1.1, 0.13, 1),
+    "M3": ("nmos", 0.7, 0.13, 1), "M4": ("pmos", 1.1, 0.13, 1),
     "M5": ("nmosHV", 4.2, 0.6, 3), "M6": ("nmosHV", 4.2, 0.6, 3),
-    "M7": ("pmosHV", 2.8, 0.5, 2), "M8": ("pmosHV", 1.4, 0.5, 1),
-    "M9": ("pmosHV", 2.8, 0.5, 2), "M10": ("pmosHV", 1.4, 0.5, 1),
-    "M11": ("pmosHV", 0.3, 2.0, 1), "M12": ("pmosHV", 0.3, 2.0, 1),
+    "M7": ("pmosHV", 2.8, 0.5, 2), "M8": ("pmosHV", 2.1, 0.5, 1),
+    "M9": ("pmosHV", 2.8, 0.5, 2), "M10": ("pmosHV", 2.1, 0.5, 1),
+    "M11": ("pmosHV", 0.3, 1.0, 1), "M12": ("pmosHV", 0.3, 1.0, 1),
     "M13": ("nmosHV", 0.3, 0.6, 1), "M14": ("pmosHV", 0.5, 0.5, 1),
     "M15": ("nmosHV", 0.3, 0.6, 1), "M16": ("pmosHV", 0.5, 0.5, 1),
-    "M17": ("nmosHV", 0.6, 0.6, 1), "M18": ("pmosHV", 0.5, 0.5, 1),
+    "M17": ("nmosHV", 0.8, 0.6, 1), "M18": ("pmosHV", 0.5, 0.5, 1),
     "M19": ("nmosHV", 0.3, 0.6, 1), "M20": ("pmosHV", 0.5, 0.5, 1),
     "M21": ("nmosHV", 0.7, 0.6, 1), "M22": ("pmosHV", 2.0, 0.5, 1),
 }
@@ -54,7 +54,7 @@ ABOVE = {"M12": ("M18", "M20"), "M11": ("M16", "M14")}
 # Metal3 trunk of each net, by track counted from the cell's bottom edge. n1 has one trunk
 # above and one below the VDD rail, joined on the cut-off PMOS drain that RISERS names.
 TRUNKS = {"ab": 3, "abb": 2, "n1": 14, "n2": 12, "p1": 11, "p2": 11,
-          "n1i": 4, "n1d": 5, "n2i": 13, "n2d": 15, "X": 6}
+          "n1i": 4, "n1d": 5, "n2i": 13, "n2d": 7, "X": 6, "VDDH": 10}
 LOWER = {"n1": 6}
 RISERS = {"n1": "M8"}
 
@@ -107,6 +107,15 @@ def terminal(net, x, y, via=True, grow=True):
 placed = {}
 
 
+def beside(first, name, y):
+    """Place a device right of another, sharing its last strip where the fingers match."""
+    kind, w, l, ng = DEVICES[name]
+    other = DEVICES[first.name]
+    if abs(w / ng - other[1] / other[3]) < 1e-6:
+        return place(name, first.strips[-1].left - rules["Cnt_c"], y)
+    return place(name, first.box.right + GAP, y)
+
+
 def place(name, x, y, top=None):
     """Place a device with its Activ at x, bottom at y (or top at top)."""
     kind, w, l, ng = DEVICES[name]
@@ -116,8 +125,10 @@ def place(name, x, y, top=None):
     return placed[name]
 
 
-# thin inverters, A -> ab -> abb
-x = snap(0.5 * tracks["Metal2"]["pitch"] + 0.5 + 1.5 * pad_half)
+# thin inverters, A -> ab -> abb; the A pin left of the first gate spans two Metal2 tracks
+stub_space = tracks["Metal2"]["width"] + rules["Mn_b"]
+gate_offset = rules["Cnt_c"] + rules["Cnt_a"] + rules["Cnt_f"]
+x = snap(2 * tracks["Metal2"]["pitch"] + 2 * pad_half + rules["M1_b"] - gate_offset)
 thin = []
 for nmos, pmos in (("M1", "M2"), ("M3", "M4")):
     n = place(nmos, x, thin_nmos)
@@ -150,7 +161,7 @@ first_pmos = tie_left + tie_width + rules["TGO_b"] + rules["NW_c1"]
 
 # n2 side: pull-down M6 under the strong pull-up M9 sharing p2 with the cut-off M10
 m9 = place("M9", first_pmos, pmos_bottom)
-m10 = place("M10", m9.strips[-1].left - 0.07, pmos_bottom)
+m10 = beside(m9, "M10", pmos_bottom)
 place("M6", lv_well_right + rules["NW_d1"], 0, top=nmos_top)
 x = max(m10.box.right, placed["M6"].box.right) + GAP
 
@@ -166,27 +177,28 @@ for pmos, nmos in COLUMNS:
     if pmos in keeper_width:
         # room for the keeper above this pair, set in from the pair's left end
         pair = 2 * (p.box.width() + GAP) - GAP
-        x += max(0.0, keeper_width[pmos] + 0.41 + 0.07 - pair)
+        x += max(0.0, keeper_width[pmos] + stub_space + rules["Cnt_c"] - pair)
 
 # n1 side: cut-off M8 sharing p1 with the strong pull-up M7, and the pull-down M5 under them
 m8 = place("M8", x, pmos_bottom)
-m7 = place("M7", m8.strips[-1].left - 0.07, pmos_bottom)
+m7 = beside(m8, "M7", pmos_bottom)
 place("M5", x, 0, top=nmos_top)
 
 # keepers above the short inverter PMOS, clear of the Metal2 that climbs past them
-stub_space = tracks["Metal2"]["width"] + rules["Mn_b"]
 keeper_pads = {}
 for keeper, (left, right) in ABOVE.items():
     kind, w, l, ng = DEVICES[keeper]
     bottom = keeper_pad - rules["Cnt_a"] / 2 - rules["Cnt_e"] - w
     # the keeper's drain stub keeps clear of the drain stub of the PMOS below its left end
-    best = (placed[left].box.left + stub_space, 0)
-    device = place(keeper, snap(best[0]), bottom)
+    keeper_x = placed[left].box.left + stub_space
+    rising = [center(strip) for name in (left, right)
+              for strip, net in zip(placed[name].strips, STRIPS[name])
+              if net in TRUNKS and net != "VDDH" and trunk_y(net) > row]
+    device = place(keeper, snap(keeper_x), bottom)
     gate = device.gates[0]
     options = [gate.left + pad_half + i * 0.005
                for i in range(int((gate.width() - 2 * pad_half) / 0.005) + 1)]
-    busy = [center(strip) for name in (left, right) for strip in placed[name].strips]
-    busy += [center(strip) for strip in device.strips]
+    busy = rising + [center(strip) for strip in device.strips]
     keeper_pads[keeper] = max(options, key=lambda px: min(abs(px - b) for b in busy))
 
 pmos_right = max(d.box.right for d in placed.values() if d.kind == "pmosHV")
@@ -207,10 +219,8 @@ for name, device in placed.items():
         if net == "VSS":
             cell.strap(device, [index], 0.0)
         elif net == "VDDH" and name in under_keeper:
-            # climb past the keeper on Metal2
-            cell.cut("Metal1", center(strip), strip.center().y)
-            cell.wire("Metal2", center(strip), strip.center().y, center(strip), strap)
-            cell.cut("Metal1", center(strip), strap, False, True)
+            # under a keeper, VDDH comes from a Metal3 trunk below it
+            terminal(net, center(strip), strip.center().y)
         elif net == "VDDH":
             cell.strap(device, [index], strap)
         elif name in columns.values():
@@ -223,7 +233,8 @@ for name, device in placed.items():
             cell.cut("Metal1", center(strip), strip.center().y, grow=True)
             cell.rect("Metal2", min(center(low), center(strip)) - 0.1, low.center().y,
                       max(center(low), center(strip)) + 0.1, strip.center().y)
-            terminal(net, center(strip), strip.center().y, via=False)
+            end = strip if trunk_y(net) > row else low
+            terminal(net, center(end), end.center().y, via=False)
         else:
             terminal(net, center(strip), strip.center().y)
 
@@ -246,6 +257,7 @@ for name, device in placed.items():
 # VDDH tie at the island's left end, the strap and the via stack to the pin
 contact = rules["Cnt_a"]
 for left in (tie_left,):
+    terminal("VDDH", left + 0.5 * tie_width, pmos_bottom + pad_half, grow=False)
     cell.rect("Activ", left, pmos_bottom, left + tie_width, pmos_top)
     y = pmos_bottom + rules["Cnt_c"]
     while y + contact <= pmos_top - rules["Cnt_c"] + 1e-6:

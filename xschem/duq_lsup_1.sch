@@ -12,7 +12,7 @@ C {devices/iopin.sym} -60 -370 0 0 {name=p4 lab=VDDH}
 C {devices/iopin.sym} -60 -340 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 -360 0 0 {name=M1
 l=0.13u
-w=0.74u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -25,7 +25,7 @@ C {devices/lab_pin.sym} 140 -360 0 0 {name=l9 sig_type=std_logic lab=VSS}
 T {input inverters} 60 -430 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 340 -360 0 0 {name=M2
 l=0.13u
-w=1.12u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 320 -360 0 0 {name=l12 sig_type=std_logic lab=A}
 C {devices/lab_pin.sym} 360 -360 0 0 {name=l13 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 -360 0 0 {name=M3
 l=0.13u
-w=0.74u
+w=0.7u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 540 -360 0 0 {name=l16 sig_type=std_logic lab=ab}
 C {devices/lab_pin.sym} 580 -360 0 0 {name=l17 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 780 -360 0 0 {name=M4
 l=0.13u
-w=1.12u
+w=1.1u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 140 -180 0 0 {name=l33 sig_type=std_logic lab=VDDH}
 T {pulsed pull-ups} 60 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 340 -180 0 0 {name=M8
 l=0.5u
-w=1.4u
+w=2.1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 540 -180 0 0 {name=l40 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 580 -180 0 0 {name=l41 sig_type=std_logic lab=VDDH}
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 -180 0 0 {name=M10
 l=0.5u
-w=1.4u
+w=2.1u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 800 -210 0 0 {name=l43 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 760 -180 0 0 {name=l44 sig_type=std_logic lab=n2d}
 C {devices/lab_pin.sym} 800 -180 0 0 {name=l45 sig_type=std_logic lab=VDDH}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -180 0 0 {name=M11
-l=2.0u
+l=1.0u
 w=0.3u
 ng=1
 m=1
@@ -147,7 +147,7 @@ C {devices/lab_pin.sym} 980 -180 0 0 {name=l48 sig_type=std_logic lab=n2}
 C {devices/lab_pin.sym} 1020 -180 0 0 {name=l49 sig_type=std_logic lab=VDDH}
 T {keepers} 940 -250 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -180 0 0 {name=M12
-l=2.0u
+l=1.0u
 w=0.3u
 ng=1
 m=1
@@ -209,7 +209,7 @@ C {devices/lab_pin.sym} 760 0 0 0 {name=l68 sig_type=std_logic lab=n1i}
 C {devices/lab_pin.sym} 800 0 0 0 {name=l69 sig_type=std_logic lab=VDDH}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1000 0 0 0 {name=M17
 l=0.6u
-w=0.6u
+w=0.8u
 ng=1
 m=1
 model=sg13_hv_nmos

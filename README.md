@@ -10,7 +10,7 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 
 | Cell | Function | Supplies | State |
 |---|---|---|---|
-| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn, characterisation open |
+| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; characterisation open |
 | duq_lsup_2, duq_lsup_4 | X = A, stronger drives | VDD, VDDH, VSS | planned |
 | duq_lsupiso_1 | X = A & !ISO, held low with VDD off | VDD, VDDH, VSS | planned |
 | duq_lsdn_1, duq_lsdn_4 | X = A, 3.3 V to 1.2 V | VDD, VSS | planned |
@@ -26,9 +26,11 @@ doc/design_notes.md explains the circuits and doc/design_review.rst the review o
 ## Set-up
 
     make          # builds the template, CDL, layouts and LEF into build/
-    make test     # builds, runs the unit tests and then signoff on the result
+    make test     # builds, runs the unit tests and the well check, then signoff on the result
 
 `make update` copies the rebuilt generated views (template, CDL, LEF) over the committed ones.
+`make wells` is our own check of NW.b1 between the 1.2 V and 3.3 V wells of a cell, which the
+kit's DRC deck does not apply inside a cell whose devices join both supplies.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
 Debian packages, runs `make test` and prints signoff/pending.
 
@@ -40,7 +42,8 @@ module, xschem 3.4, ngspice 45, Magic 8.3 and Netgen, and Python 3.11 with pytes
 Sign-off is the `signoff` command, which must be installed on the machine. It is configured by
 signoff/duqshift.toml, which includes the locked specification signoff/duqshift.limits.toml.
 Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
-item stands in signoff/pending with its reason.
+item stands in signoff/pending with its reason. The same file lists, under rows named plan:, the
+cells, faults and cases of the requirements that are not built yet.
 
 The requirements name klayout-pex or Magic 8.3 for extraction. We use Magic 8.3, through
 `signoff extract`, because the characterisation must run on the very netlist that signoff
