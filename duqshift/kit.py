@@ -136,11 +136,8 @@ def rail_width(macros, row_height):
 
 # cell GDS
 
-def nwell_envelope(gds_path, widths, nwell=(31, 0)):
-    """Lowest and highest NWell edge over every cell, and its furthest reach past a side edge.
-
-    widths maps each cell to its width from the LEF; cells missing from it are ignored.
-    """
+def read_layout(gds_path):
+    """A GDS read into a fresh layout, or KitError where it is missing or unreadable."""
     import klayout.db as db
 
     if not os.path.isfile(gds_path):
@@ -150,6 +147,17 @@ def nwell_envelope(gds_path, widths, nwell=(31, 0)):
         layout.read(gds_path)
     except RuntimeError as error:
         raise KitError(f"{gds_path}: {error}") from None
+    return layout
+
+
+def nwell_envelope(gds_path, widths, nwell=(31, 0)):
+    """Lowest and highest NWell edge over every cell, and its furthest reach past a side edge.
+
+    widths maps each cell to its width from the LEF; cells missing from it are ignored.
+    """
+    import klayout.db as db
+
+    layout = read_layout(gds_path)
     layer = layout.find_layer(*nwell)
     if layer is None:
         raise KitError(f"{gds_path}: no NWell layer {nwell[0]}/{nwell[1]}")
@@ -187,8 +195,7 @@ def edge_nplus_top(gds_path, widths, row_height, margin,
     """
     import klayout.db as db
 
-    layout = db.Layout()
-    layout.read(gds_path)
+    layout = read_layout(gds_path)
     indexes = [layout.find_layer(*layer) for layer in (activ, psd, nwell)]
     if None in indexes:
         raise KitError(f"{gds_path}: no Activ, pSD or NWell layer")

@@ -8,10 +8,11 @@ labelled net that its ties reach, and every pair of wells on different nets must
 
 import argparse
 import json
-import os
 import sys
 
 import klayout.db as db
+
+from duqshift.kit import KitError, read_layout
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -28,13 +29,10 @@ class WellError(Exception):
 
 def wells(gds_path, cell_name):
     """Each merged NWell region of the cell with the name of its net."""
-    if not os.path.isfile(gds_path):
-        raise WellError(f"{gds_path}: no such file")
-    layout = db.Layout()
     try:
-        layout.read(gds_path)
-    except RuntimeError as error:
-        raise WellError(f"{gds_path}: {error}") from None
+        layout = read_layout(gds_path)
+    except KitError as error:
+        raise WellError(str(error)) from None
     cell = layout.cell(cell_name)
     if cell is None:
         raise WellError(f"{gds_path}: no cell {cell_name}")

@@ -37,8 +37,7 @@ def tie_geometry(gds_path, cell_name, row_height):
     """Tap strips and contact pitch under the rails of one kit cell."""
     import klayout.db as db
 
-    layout = db.Layout()
-    layout.read(gds_path)
+    layout = kit.read_layout(gds_path)
     cell = layout.cell(cell_name)
     if cell is None:
         raise kit.KitError(f"{gds_path}: no cell {cell_name}")
