@@ -231,8 +231,9 @@ for name, device in placed.items():
             low = placed[nmos].strips[STRIPS[nmos].index(net)]
             cell.cut("Metal1", center(low), low.center().y, grow=True)
             cell.cut("Metal1", center(strip), strip.center().y, grow=True)
-            cell.rect("Metal2", min(center(low), center(strip)) - 0.1, low.center().y,
-                      max(center(low), center(strip)) + 0.1, strip.center().y)
+            half = tracks["Metal2"]["width"] / 2
+            cell.rect("Metal2", min(center(low), center(strip)) - half, low.center().y,
+                      max(center(low), center(strip)) + half, strip.center().y)
             end = strip if trunk_y(net) > row else low
             terminal(net, center(end), end.center().y, via=False)
         else:
@@ -256,16 +257,15 @@ for name, device in placed.items():
 
 # VDDH tie at the island's left end, the strap and the via stack to the pin
 contact = rules["Cnt_a"]
-for left in (tie_left,):
-    terminal("VDDH", left + 0.5 * tie_width, pmos_bottom + pad_half, grow=False)
-    cell.rect("Activ", left, pmos_bottom, left + tie_width, pmos_top)
-    y = pmos_bottom + rules["Cnt_c"]
-    while y + contact <= pmos_top - rules["Cnt_c"] + 1e-6:
-        cx = left + 0.5 * tie_width
-        cell.rect("Cont", cx - contact / 2, y, cx + contact / 2, y + contact)
-        y += contact + rules["Cnt_b"]
-    cell.rect("Metal1", left + rules["Cnt_c"], pmos_bottom, left + tie_width - rules["Cnt_c"],
-              strap)
+tie_x = tie_left + 0.5 * tie_width
+terminal("VDDH", tie_x, pmos_bottom + pad_half, grow=False)
+cell.rect("Activ", tie_left, pmos_bottom, tie_left + tie_width, pmos_top)
+y = pmos_bottom + rules["Cnt_c"]
+while y + contact <= pmos_top - rules["Cnt_c"] + 1e-6:
+    cell.rect("Cont", tie_x - contact / 2, y, tie_x + contact / 2, y + contact)
+    y += contact + rules["Cnt_b"]
+cell.rect("Metal1", tie_left + rules["Cnt_c"], pmos_bottom,
+          tie_left + tie_width - rules["Cnt_c"], strap)
 pin = template["vddh_pin"]
 stack_left = pin["center"] - pin["width"] / 2
 cell.rect("Metal1", min(stack_left, tie_left), strap - pad_half, island_right - rules["NW_e"],
@@ -275,14 +275,12 @@ for lower in ("Metal1", "Metal2", "Metal3"):
 cell.pin("VDDH", "Metal4", pin["center"] - pin["width"] / 2, pin["inset"],
          pin["center"] + pin["width"] / 2, cell.height - pin["inset"])
 
-# island NWell, and one pSD over the whole PMOS row
+# island NWell
 cell.rect("NWell", island_left, pmos_bottom - rules["NW_c1"], island_right,
           pmos_top + rules["NW_c1"])
 
 # nets on Metal2 stubs and Metal3 trunks
 least = rules["Mn_d"] / tracks["Metal2"]["width"] - tracks["Metal2"]["width"]
-
-
 landed = {}
 
 
@@ -328,13 +326,14 @@ for net, points in terminals.items():
     for track, xs in groups.items():
         cell.wire("Metal3", min(xs), track_y(track), max(xs), track_y(track))
 
-# X pin on Metal1 under the output NMOS, between its drain and the source to its left
+# X pin on Metal1 under the output NMOS, left of its source strip
 out, source = placed["M21"].strips[0], placed["M21"].strips[1]
 left = placed["M19"].strips[1].right + rules["M1_b"]
 pin_top = out.bottom - rules["M1_b"]
 cell.rect("Metal1", out.left, pin_top - pad_half, out.right, out.bottom)
 cell.pin("X", "Metal1", left, pin_top - 2 * pad_half, source.left - rules["M1_b"], pin_top)
 
+# frame, then pSD and ThickGateOx closed where the PCells leave gaps under their rules
 cell.frame(nwell_lv_right=lv_well_right, psd_right=p2_thin.box.right + rules["pSD_c"])
 cell.close_gaps("pSD", rules["pSD_b"])
 cell.merge_thick_oxide()
