@@ -284,16 +284,7 @@ class Cell:
 
     def merge_thick_oxide(self):
         """Close gaps under TGO.e between the devices' own ThickGateOx."""
-        half = self.rules["TGO_e"] / 2
-        grow = int(round(half / self.layout.dbu))
-        thick = db.Region()
-        for instance in self.top.each_inst():
-            cell = instance.cell
-            region = db.Region(cell.begin_shapes_rec(self.layers["ThickGateOx"]))
-            thick += region.transformed(instance.cplx_trans)
-        closed = thick.merged().sized(grow).sized(-grow)
-        extra = closed - thick.merged()
-        self.top.shapes(self.layers["ThickGateOx"]).insert(extra)
+        self.close_gaps("ThickGateOx", self.rules["TGO_e"])
 
     def write(self, path):
         # The PCells mark their terminals on pin purposes; only our own ports may be pins.

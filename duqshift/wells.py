@@ -55,7 +55,6 @@ def wells(gds_path, cell_name):
     nplus = activ - layers["pSD"]
     pplus = activ & layers["pSD"]
     tie = nplus & layers["NWell"]
-    extractor.register(activ, "diffusion")
     extractor.register(nplus, "nplus")
     extractor.register(pplus, "pplus")
     extractor.register(tie, "tie")
@@ -98,30 +97,31 @@ def _inside(polygon, scale):
     raise WellError(f"no point found inside the NWell at {box.to_dtype(scale)}")
 
 
+SEARCH_UM = 10.0
+
+
 def check(gds_path, cell_name, least):
-    """Pairs of wells on different nets closer than least, and the closest such pair."""
+    """Pairs of wells on different nets closer than least, and the closest such pair.
+
+    Wells of different nets farther apart than SEARCH_UM are not measured.
+    """
     found, scale = wells(gds_path, cell_name)
-    limit = int(round(least / scale))
     faults = []
     closest = None
     for i, (first_net, first) in enumerate(found):
         for second_net, second in found[i + 1:]:
             if first_net == second_net:
                 continue
-            distance = _distance(first, second) * scale
+            pairs = first.separation_check(second, int(round(SEARCH_UM / scale)), False,
+                                           db.Metrics.Euclidian)
+            if pairs.is_empty():
+                continue
+            distance = min(pair.distance() for pair in pairs.each()) * scale
             if closest is None or distance < closest[0]:
                 closest = (distance, first_net, second_net)
-            if not first.separation_check(second, limit).is_empty():
+            if distance < least - scale / 2:
                 faults.append((round(distance, 4), first_net, second_net))
     return faults, closest, sorted({net for net, _ in found})
-
-
-def _distance(first, second):
-    """Least distance between two regions, in database units."""
-    pairs = first.separation_check(second, 10 ** 7, False, db.Metrics.Euclidian)
-    if pairs.is_empty():
-        return 10 ** 7
-    return min(pair.distance() for pair in pairs.each())
 
 
 def main():
@@ -137,7 +137,8 @@ def main():
     except (OSError, KeyError, ValueError, WellError) as error:
         sys.exit(f"wells: {error}")
     if closest is None:
-        print(f"wells: {args.cell}: every NWell is on {', '.join(nets)}; NW.b1 does not apply")
+        print(f"wells: {args.cell}: no wells of different nets within {SEARCH_UM:.0f} um "
+              f"({', '.join(nets)})")
         return
     distance, first, second = closest
     print(f"wells: {args.cell}: closest wells {first} and {second} at {distance:.3f} um, "

@@ -159,7 +159,7 @@ tie_left = island_left + rules["NW_e"]
 tie_width = 2 * ties["activ_half"]
 first_pmos = tie_left + tie_width + rules["TGO_b"] + rules["NW_c1"]
 
-# n2 side: pull-down M6 under the strong pull-up M9 sharing p2 with the cut-off M10
+# n2 side: pull-down M6 under the strong pull-up M9 and the cut-off M10
 m9 = place("M9", first_pmos, pmos_bottom)
 m10 = beside(m9, "M10", pmos_bottom)
 place("M6", lv_well_right + rules["NW_d1"], 0, top=nmos_top)
@@ -179,7 +179,7 @@ for pmos, nmos in COLUMNS:
         pair = 2 * (p.box.width() + GAP) - GAP
         x += max(0.0, keeper_width[pmos] + stub_space + rules["Cnt_c"] - pair)
 
-# n1 side: cut-off M8 sharing p1 with the strong pull-up M7, and the pull-down M5 under them
+# n1 side: cut-off M8 and strong pull-up M7, and the pull-down M5 under them
 m8 = place("M8", x, pmos_bottom)
 m7 = beside(m8, "M7", pmos_bottom)
 place("M5", x, 0, top=nmos_top)
