@@ -163,7 +163,8 @@ Found during the work on duq_lsup_1
    * - 1
      - The plan counted on the kit deck's NW.b1 to catch the well fault inside one cell. The
        deck's well nets run through transistor channels, so a copy of duq_lsup_1 with the
-       island 1.795 um (and 1.3 um) from the 1.2 V NWell passed drc.
+       island 1.795 um from the 1.2 V NWell passed drc, and one at 1.3 um passed the deck's
+       nwell table.
      - high
      - Our own well check (duqshift/wells.py, make wells) cuts source and drain at the gate
        and requires NW.b1 between wells of different supplies.

@@ -154,8 +154,8 @@ than TGO.e (0.86 um).
 
 The kit's DRC deck judges NW.b1 on well nets, but its connectivity runs through each
 transistor's active area under the gate. Inside duq_lsup_1 the VDD and VDDH wells therefore
-count as one net, and the deck passed copies of the cell with the island 1.795 um and 1.3 um from
-the 1.2 V NWell. Our own check (`make wells`, duqshift/wells.py) cuts source and drain apart at
+count as one net. The deck passed a copy of the cell with the island 1.795 um from
+the 1.2 V NWell, and its nwell table alone passed one at 1.3 um. Our own check (`make wells`, duqshift/wells.py) cuts source and drain apart at
 the gate, names each well by the labelled supply its ties reach, and requires NW.b1 between
 wells of different supplies. It reports 1.800 um for duq_lsup_1, and the planted 5 nm fault
 fails it. The drc fault stays on the pending list with a 'tool:' reason.
