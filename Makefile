@@ -1,6 +1,8 @@
 # duqshift: double-height level shifters, isolation cells and a quadrature clock for IHP SG13G2
 
 CELLS := duq_lsup_1
+# the specification's CI corners, whose Liberty files signoff reads
+CORNERS := tt ss
 
 PYTHON ?= python3
 KLAYOUT ?= klayout
@@ -17,9 +19,10 @@ export PYTHONDONTWRITEBYTECODE := 1
 BUILD := build
 TEMPLATE := template/duq_template.json
 
-.PHONY: all views cdl gds lef template update test unit wells signoff clean
+.PHONY: all views cdl gds lef template extract characterise lib verilog update test unit \
+	wells signoff clean
 
-all: views
+all: views lib verilog
 
 views: $(BUILD)/template/duq_template.json cdl gds lef
 
@@ -27,6 +30,11 @@ cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 lef: $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/duq_double.lef
 template: $(BUILD)/template/duq_template.json
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%.json))
+characterise: $(CHARACTERISED)
+lib: $(BUILD)/lib/stamp
+verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
 
 # template from the kit's LEF, GDS and rule values
 $(BUILD)/template/duq_template.json: template/make_template.py duqshift/kit.py
@@ -48,11 +56,36 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cdl/%.cdl duqshift/lef.py $(TEMPLATE)
 $(BUILD)/lef/duq_double.lef: duqshift/lef.py $(TEMPLATE)
 	$(PYTHON) -m duqshift.lef --site -o $@
 
+# the netlist that signoff simulates again, which is the one we characterise
+$(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cdl/%.cdl signoff/duqshift.toml
+	$(SIGNOFF) extract signoff/duqshift.toml $*
+
+# tables of one cell at one corner, from its extracted netlist
+.SECONDEXPANSION:
+$(BUILD)/char/%.json: $(BUILD)/extracted/$$(notdir $$*).spice duqshift/characterise.py \
+		duqshift/library.py duqshift/corners.py signoff/duqshift.limits.toml
+	$(PYTHON) -m duqshift.characterise $(notdir $*) $(patsubst %/,%,$(dir $*)) \
+		--netlist $< --work $(BUILD)/char/runs --jobs $(JOBS) -o $@
+
+# one Liberty file a corner, named by the specification
+$(BUILD)/lib/stamp: $(CHARACTERISED) $(CELLS:%=$(BUILD)/lef/%.lef) duqshift/liberty.py
+	@for corner in $(CORNERS); do \
+	  $(PYTHON) -m duqshift.liberty $$corner \
+	    $(CELLS:%=$(BUILD)/char/$$corner/%.json) --into $(BUILD)/lib || exit 1; done
+	@touch $@
+
+# specify delays from the typical Liberty
+$(BUILD)/verilog/%.v: verilog/%.v $(BUILD)/lib/stamp duqshift/verilog.py
+	$(PYTHON) -m duqshift.verilog $< --corner tt --libs $(BUILD)/lib -o $@
+
 # copy the rebuilt generated views over the committed ones
-update: views
+update: views lib verilog
 	cp $(BUILD)/template/duq_template.json template/
 	cp $(CELLS:%=$(BUILD)/cdl/%.cdl) cdl/
 	cp $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/duq_double.lef lef/
+	@mkdir -p lib
+	cp $(BUILD)/lib/*.lib lib/
+	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -61,10 +94,10 @@ unit:
 wells: gds
 	@for cell in $(CELLS); do $(PYTHON) -m duqshift.wells $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
 
-signoff: views
+signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml
 
-test: views unit wells signoff
+test: views lib verilog unit wells signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -138,15 +138,19 @@ Cases from the second review
      - high
      - The chain bench also runs at VDDH = 3.6 V at each corner's chain_clk_mhz and prints the
        worse phase, width and gap.
-     - Not built yet. Pending row plan:bench:chain_at_3v6. The 3.6 V runs of duq_lsup_1 in
-       doc/design_notes.md include a 25% pulse.
+     - Not built yet. The specification now holds the rows chain_phase_high_vddh,
+       chain_width_high_vddh and chain_gap_high_vddh, which stand on the pending list until
+       the chain bench exists. The 3.6 V runs of duq_lsup_1 in doc/design_notes.md include a
+       25% pulse.
    * - 3
      - With VDD off, the monitor (duq_isohi_1, duq_lsup_4) and the ISO echo (duq_lsup_2) are
        not isolated, and plain up-shifters drift to an undefined output.
      - medium
      - A weak thick-oxide NMOS keeper in the plain up-shifters, so that they hold the level
        set before VDD falls, and duq_lsup_2 and duq_lsup_4 in the vddoff bench.
-     - Not built yet. Pending row plan:cell:plain_shifter_keeper.
+     - Not built yet. The specification now holds the rows lsup_2_vddoff_x,
+       lsup_2_vddoff_current, lsup_4_vddoff_x and lsup_4_vddoff_current, which stand on the
+       pending list until both cells and the vddoff bench exist.
 
 Found during the work on duq_lsup_1
 -----------------------------------

@@ -1,0 +1,184 @@
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+from conftest import ROOT, case
+from duqshift import characterise, corners, library
+
+SPECIFICATION = os.path.join(ROOT, "signoff", "duqshift.limits.toml")
+RISE_OHMS = 1e3
+FALL_OHMS = 2e3
+RC_OWN_PF = 0.005
+INPUT_PF = 0.002
+LEAK_OHMS = 1e9
+
+
+@pytest.fixture(scope="module")
+def typical():
+    return corners.corner("tt", SPECIFICATION)
+
+
+@pytest.fixture(scope="module")
+def rc_result(tmp_path_factory, typical):
+    """The behavioural stand-in, characterised once over the kit's whole index."""
+    work = tmp_path_factory.mktemp("char")
+    return characterise.characterise("duq_lsup_1", "tt", case("char_rc_shifter.spice"),
+                                     str(work), 2, SPECIFICATION)
+
+
+def test_delay_and_slew_follow_the_rc_by_hand(rc_result):
+    # X rises through half the resistance it falls through, so swapped edges show
+    arc = rc_result["arcs"][0]
+    for l, load in enumerate(rc_result["loads_pf"]):
+        for edge, ohms in (("rise", RISE_OHMS), ("fall", FALL_OHMS)):
+            tau_ns = ohms * (RC_OWN_PF + load) * 1e-3
+            assert arc[f"cell_{edge}"][0][l] == pytest.approx(tau_ns * math.log(2), rel=0.05,
+                                                              abs=1.5e-3)
+            assert arc[f"{edge}_transition"][0][l] == pytest.approx(tau_ns * math.log(4),
+                                                                    rel=0.05, abs=1.5e-3)
+
+
+def test_input_capacitance_and_leakage_by_hand(rc_result, typical):
+    capacitance = rc_result["capacitance_pf"]["A"]
+    assert capacitance["rise"] == pytest.approx(INPUT_PF, rel=0.02)
+    assert capacitance["fall"] == pytest.approx(INPUT_PF, rel=0.02)
+    for state in rc_result["leakage"]:
+        assert state["power_pw"]["VDDH"] == pytest.approx(typical.vddh ** 2 / LEAK_OHMS * 1e12,
+                                                          rel=0.01)
+        assert abs(state["power_pw"]["VDD"]) < 1.0
+
+
+def test_rise_energy_takes_the_load_charge_off_the_output_supply(rc_result, typical):
+    # the stand-in charges X from a behavioural source, so VDDH gives only leakage and the
+    # rise energy is the load's CV2 below zero
+    arc = rc_result["arcs"][0]
+    for l, load in enumerate(rc_result["loads_pf"]):
+        assert arc["energy_pj"]["rise"]["VDDH"][0][l] == pytest.approx(
+            -load * typical.vddh ** 2, rel=0.02, abs=1e-4)
+        assert arc["energy_pj"]["fall"]["VDDH"][0][l] == pytest.approx(0, abs=1e-4)
+
+
+def test_results_keep_the_kit_index(rc_result):
+    assert rc_result["slews_ns"][0] == pytest.approx(0.0186)
+    assert len(rc_result["arcs"][0]["cell_rise"]) == len(rc_result["slews_ns"])
+    assert all(len(row) == len(rc_result["loads_pf"]) for row in rc_result["arcs"][0]["cell_rise"])
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no such file"):
+        characterise.characterise("duq_lsup_1", "tt", str(tmp_path / "none.spice"),
+                                  str(tmp_path), 1, SPECIFICATION)
+
+
+def test_netlist_without_the_cell_fails(tmp_path):
+    with pytest.raises(characterise.CharacteriseError, match="no .subckt duq_lsup_1"):
+        characterise.characterise("duq_lsup_1", "tt", case("char_no_subckt.spice"),
+                                  str(tmp_path), 1, SPECIFICATION)
+
+
+def _one_load(netlist, folder, typical):
+    cell = library.cell("duq_lsup_1")
+    arc = library.arcs(cell)[0]
+    arc["positive"] = {(): True}
+    ports = characterise.subckt_ports(netlist, cell.name)
+    return characterise.timing_job(cell, typical, netlist, ports, arc, {}, 0.01, [0.0186],
+                                   str(folder))
+
+
+def test_ngspice_error_fails(tmp_path, typical):
+    with pytest.raises(characterise.CharacteriseError, match="ngspice"):
+        _one_load(case("char_broken.spice"), tmp_path, typical)
+
+
+def test_output_that_never_crosses_fails(tmp_path, typical):
+    with pytest.raises(characterise.CharacteriseError, match="never crossed"):
+        _one_load(case("char_stuck.spice"), tmp_path, typical)
+
+
+GOOD_LOG = """duq-point 0
+delay1 = 1.0e-10
+delay2 = 1.1e-10
+"""
+
+
+def test_parse_output_reads_each_point():
+    points = characterise.parse_output(GOOD_LOG, "case.sp")
+    assert points == [{"delay1": 1.0e-10, "delay2": 1.1e-10}]
+
+
+@pytest.mark.parametrize("log", [GOOD_LOG.replace("delay2 = 1.1e-10\n", ""),
+                                 GOOD_LOG.replace("1.1e-10", "nan")])
+def test_a_failed_or_missing_measure_is_no_figure(log):
+    points = characterise.parse_output(log, "case.sp")
+    with pytest.raises(characterise.CharacteriseError, match="delay2 failed"):
+        characterise._require(points[0], ["delay1", "delay2"], "case.sp", 0)
+
+
+def test_garbled_value_fails():
+    with pytest.raises(characterise.CharacteriseError, match="cannot read"):
+        characterise.parse_output(GOOD_LOG.replace("1.1e-10", "1.1e-1x"), "case.sp")
+
+
+def test_ngspice_error_line_fails():
+    with pytest.raises(characterise.CharacteriseError, match="ngspice error"):
+        characterise.parse_output("Error: unknown subckt: x1\n" + GOOD_LOG, "case.sp")
+
+
+def test_command_writes_nothing_on_failure(tmp_path):
+    output = tmp_path / "duq_lsup_1.json"
+    output.write_text("{}")
+    result = subprocess.run([sys.executable, "-m", "duqshift.characterise", "duq_lsup_1", "tt",
+                             "--netlist", str(tmp_path / "none.spice"), "--work",
+                             str(tmp_path / "runs"), "--specification", SPECIFICATION,
+                             "-o", str(output)], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "no such file" in result.stderr
+    assert not output.exists()
+
+
+# kit index
+
+def test_kit_index_reads_slews_loads_and_limits():
+    index = corners.kit_index(case("kit_good.lib"), "sg13g2_buf_1")
+    assert index == {"slews": [0.0186, 0.0966, 0.174], "loads": [0.001, 0.0234, 0.3],
+                     "max_capacitance": 0.3, "max_transition": 0.174}
+
+
+@pytest.mark.parametrize("name", ["kit_garbled_index.lib", "kit_no_index.lib",
+                                  "kit_unordered_index.lib", "no_such.lib",
+                                  "char_rc_shifter.spice"])
+def test_kit_index_fails_on_bad_input(name):
+    with pytest.raises(corners.CornerError):
+        corners.kit_index(case(name), "sg13g2_buf_1")
+
+
+def test_kit_index_fails_on_missing_cell():
+    with pytest.raises(corners.CornerError, match="no cell sg13g2_buf_4"):
+        corners.kit_index(case("kit_good.lib"), "sg13g2_buf_4")
+
+
+def test_kit_liberty_follows_the_corner(typical):
+    assert os.path.basename(corners.kit_liberty(typical)) == "sg13g2_stdcell_typ_1p20V_25C.lib"
+    slow = corners.corner("ss", SPECIFICATION)
+    assert os.path.basename(corners.kit_liberty(slow)) == "sg13g2_stdcell_slow_1p08V_125C.lib"
+
+
+def test_kit_liberty_of_a_process_without_one_fails(typical):
+    skewed = corners.Corner("sf", "sf", 1.08, -40, {"vddh": 3.6}, "lib/none.lib")
+    with pytest.raises(corners.CornerError, match="no Liberty for process sf"):
+        corners.kit_liberty(skewed)
+
+
+def test_corner_needs_vddh(tmp_path):
+    path = tmp_path / "spec.toml"
+    path.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 25\n'
+                    'params = {ramp_ps = 50}\nlib = ["lib/a.lib"]\n')
+    with pytest.raises(corners.CornerError, match="no vddh"):
+        corners.read_corners(str(path))
+    path.write_text("[[corner]\n")
+    with pytest.raises(corners.CornerError):
+        corners.read_corners(str(path))
+
