@@ -25,7 +25,7 @@ SETTLE_BASE_NS = 1.0
 SETTLE_NS_PER_PF = 30.0
 SETTLE_TRIES = 5
 STEP_MIN_PS = 1.0
-STEP_MAX_PS = 50.0
+STEP_MAX_PS = 200.0
 STEPS_PER_SETTLE = 400
 STEPS_PER_EDGE = 5
 STEPS_PER_RAMP = 10
@@ -112,13 +112,12 @@ def timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews, settles
                     continue
                 lines += [
                     f"meas tran q{supply}{window} integ i(v{supply}) from={start:.6g}n "
-                    f"to={end:.6g}n",
-                    f"meas tran i{supply}{window} find i(v{supply}) at={end:.6g}n"]
+                    f"to={end:.6g}n"]
         lines.append(f"echo duq-point {point}")
         names = ["delay1", "delay2", "slew1", "slew2", "end1", "end2", "qin1", "qin2"]
         for supply in cell.supplies:
             if supply not in library.GROUNDS:
-                names += [f"q{supply}1", f"q{supply}2", f"i{supply}1", f"i{supply}2"]
+                names += [f"q{supply}1", f"q{supply}2"]
         lines += [f"print {name}" for name in names]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -217,7 +216,7 @@ def _measures(cell):
     names = ["delay1", "delay2", "slew1", "slew2", "qin1", "qin2"]
     for supply in cell.supplies:
         if supply not in library.GROUNDS:
-            names += [f"{kind}{supply.lower()}{window}" for kind in "qi" for window in (1, 2)]
+            names += [f"q{supply.lower()}{window}" for window in (1, 2)]
     return names
 
 
@@ -254,8 +253,9 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
             f"{'did not settle' if crossed else 'never crossed its threshold'} within "
             f"{SETTLE_TRIES} doublings of its window")
 
+    # the output is within 2% of its rail about 2.3 transitions after its 50% point
     edge = max(probe["delay1"], probe["delay2"]) + 3 * max(probe["slew1"], probe["slew2"])
-    settles = [max(settle_guess(0), 1.5 * edge * 1e9)] * len(slews)
+    settles = [max(settle_guess(0), edge * 1e9)] * len(slews)
     step = min(STEP_MAX_PS, max(STEP_MIN_PS, min(probe["slew1"], probe["slew2"]) * 1e12
                                 / STEPS_PER_EDGE))
     done = [None] * len(slews)
@@ -316,6 +316,10 @@ def leakage_job(cell, corner, netlist, ports, folder):
     return found
 
 
+def _state_key(state):
+    return tuple(sorted(state.items()))
+
+
 def _table(rows):
     return [[round(value, 9) for value in row] for row in rows]
 
@@ -357,6 +361,7 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
               "delay_share": DELAY_SHARE, "slew_shares": [SLEW_LOW, SLEW_HIGH],
               "slews_ns": slews, "loads_pf": loads, "arcs": [], "capacitance_pf": {},
               "leakage": results[("leakage",)]}
+    leakage = {_state_key(entry["state"]): entry["power_pw"] for entry in output["leakage"]}
     charges = {}
     for a, arc in enumerate(arcs):
         related, pin = arc["related"], arc["output"]
@@ -380,13 +385,16 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
                         delay = values[f"delay{window}"] * 1e9
                         if out_edge in worst and worst[out_edge][0] >= delay:
                             continue
+                        # leakage of the state that the window ends in, from its DC run,
+                        # because a node still settling at the window's end would make the
+                        # current there too large by the whole window's length
                         length = values[f"window{window}"] * 1e-9
+                        final = leakage[_state_key({**side, related: 1 if window == 1 else 0})]
                         supply_energy = {}
                         for supply in energy[out_edge]:
-                            volts = corner.supply(supply)
                             charge = -values[f"q{supply.lower()}{window}"]
-                            static = -values[f"i{supply.lower()}{window}"] * length
-                            joules = volts * (charge - static)
+                            joules = corner.supply(supply) * charge - \
+                                final[supply] * 1e-12 * length
                             if out_edge == "rise" and supply == cell.pins[pin].level:
                                 joules -= load * 1e-12 * vout ** 2
                             supply_energy[supply] = joules * 1e12

@@ -1,6 +1,7 @@
 """Corners of the specification and the kit's Liberty index that belongs to each."""
 
 import os
+import re
 import tomllib
 from dataclasses import dataclass
 
@@ -128,9 +129,36 @@ def _number(group, key, where):
     return float(value)
 
 
+def cell_text(path, cell):
+    """The library with only the one cell group left in it, which parses in milliseconds."""
+    if not os.path.isfile(path):
+        raise CornerError(f"{path}: no such file")
+    text = open(path).read()
+    match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text, re.M)
+    if not match:
+        raise CornerError(f"{path}: no cell {cell}")
+    depth, end = 1, match.end()
+    while depth and end < len(text):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        end += 1
+    if depth:
+        raise CornerError(f"{path}: the group of cell {cell} is not closed")
+    head = re.search(r"^\s*cell\s*\(", text, re.M)
+    return text[:head.start()] + text[match.start():end] + "\n}\n"
+
+
+def header_text(path):
+    """The library's attributes and templates, without its cells."""
+    if not os.path.isfile(path):
+        raise CornerError(f"{path}: no such file")
+    text = open(path).read()
+    head = re.search(r"^\s*cell\s*\(", text, re.M)
+    return (text[:head.start()] if head else text.rstrip().rstrip("}")) + "\n}\n"
+
+
 def kit_index(path, reference, library=None):
     """Slews (ns) and loads (pF) of the reference cell's delay table, and its pin limits."""
-    library = library or read_liberty(path)
+    library = library or read_liberty_text(cell_text(path, reference), path)
     found = [group for group in library.get_groups("cell") if group.args == [reference]]
     if len(found) != 1:
         raise CornerError(f"{path}: no cell {reference}")

@@ -250,7 +250,8 @@ def main():
                 raise LibertyError(f"{path}: {error}") from None
         areas = {result["cell"]: lef_area(args.lef.format(cell=result["cell"]), result["cell"])
                  for result in results}
-        kit_library = corners.read_liberty(corners.kit_liberty(corner))
+        kit_path = corners.kit_liberty(corner)
+        kit_library = corners.read_liberty_text(corners.header_text(kit_path), kit_path)
         text = library_text(corner, results, areas, kit_library)
     except (LibertyError, corners.CornerError, library.LibraryError, KeyError) as error:
         if output and os.path.exists(output):

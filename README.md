@@ -10,7 +10,7 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 
 | Cell | Function | Supplies | State |
 |---|---|---|---|
-| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; characterisation open |
+| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; benches open |
 | duq_lsup_2, duq_lsup_4 | X = A, stronger drives | VDD, VDDH, VSS | planned |
 | duq_lsupiso_1 | X = A & !ISO, held low with VDD off | VDD, VDDH, VSS | planned |
 | duq_lsdn_1, duq_lsdn_4 | X = A, 3.3 V to 1.2 V | VDD, VSS | planned |
@@ -25,10 +25,14 @@ doc/design_notes.md explains the circuits and doc/design_review.rst the review o
 
 ## Set-up
 
-    make          # builds the template, CDL, layouts and LEF into build/
+    make          # builds the template, CDL, layouts, LEF, Liberty and Verilog into build/
     make test     # builds, runs the unit tests and the well check, then signoff on the result
 
-`make update` copies the rebuilt generated views (template, CDL, LEF) over the committed ones.
+`make update` copies the rebuilt generated views (template, CDL, LEF, Liberty and the specify
+blocks of the Verilog models) over the committed ones. On the way to the Liberty, `make extract`
+writes the netlist of each cell with `signoff extract`, and `make characterise` runs ngspice on
+it at the specification's CI corners (tt and ss); `JOBS=N` sets the number of ngspice runs at
+once. doc/characterisation.md describes the method and its accuracy.
 `make wells` is our own check of NW.b1 between the 1.2 V and 3.3 V wells of a cell, which the
 kit's DRC deck does not apply inside a cell whose devices join both supplies.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
@@ -37,7 +41,9 @@ Debian packages, runs `make test` and prints signoff/pending.
 ## Tools
 
 The flow needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30 with its Python
-module, xschem 3.4, ngspice 45, Magic 8.3 and Netgen, and Python 3.11 with pytest and numpy.
+module, xschem 3.4, ngspice 45, Magic 8.3 and Netgen, and Python 3.11 with pytest, numpy and
+liberty-parser. liberty-parser (from PyPI, the parser of the librecell characteriser lctime)
+reads the kit's Liberty and writes ours, so the project has no Liberty parser of its own.
 
 Sign-off is the `signoff` command, which must be installed on the machine. It is configured by
 signoff/duqshift.toml, which includes the locked specification signoff/duqshift.limits.toml.
