@@ -187,3 +187,21 @@ Found during the work on duq_lsup_1
      - low
      - The island is tied by an n+ strip as the kit's cells tie their wells, with no nBuLay.
      - duq_lsup_1 drc and abutment in signoff run.
+   * - 4
+     - A characterisation time step sized from the run's window put up to 13% of error into the
+       fastest output transitions of duq_lsup_1, where a 4.2 ns input ramp meets a 44 ps
+       output edge.
+     - medium
+     - A probe at the fastest slew sets each column's largest step to a fifth of the output
+       transition.
+     - The 1 ps comparison in doc/characterisation.md (transitions within 0.67%) and signoff's
+       arcs check at tt and ss.
+   * - 5
+     - Internal energy less the supply current at the end of each window, times the window,
+       varied by up to 30% between neighbouring table points, because a node still settling
+       at the window's end was counted as leakage over the whole window.
+     - medium
+     - The leakage that is taken off comes from the DC run of the state the window ends in.
+     - The behavioural stand-in in tests/test_characterise.py, whose 10.9 nW of leakage must
+       come off each window exactly, and signoff's arcs check (energy within a factor of
+       1.35). No case plants a slowly settling node.

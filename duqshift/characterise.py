@@ -1,6 +1,7 @@
 """Delay, slew, energy, input capacitance and leakage of a cell from its extracted netlist."""
 
 import argparse
+import itertools
 import json
 import math
 import os
@@ -29,7 +30,6 @@ STEP_MAX_PS = 200.0
 STEPS_PER_SETTLE = 400
 STEPS_PER_EDGE = 5
 STEPS_PER_RAMP = 10
-NGSPICE_TIMEOUT_S = 1800
 
 
 class CharacteriseError(Exception):
@@ -70,6 +70,7 @@ def _instance(cell, ports):
 def timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews, settles, steps):
     """One run: each slew in turn, a rising then a falling input edge, measured per window."""
     related, output = arc["related"], arc["output"]
+    follows = arc["positive"][arc["sides"].index(side)]
     vin = corner.supply(cell.pins[related].level)
     vout = corner.supply(cell.pins[output].level)
     lines = _header(f"{cell.name} {corner.name}: {related} to {output}, {load_pf:g} pF",
@@ -96,8 +97,7 @@ def timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews, settles
                   f"tran {step:.4g}p {stop + 0.01:.6g}n"]
         edges = (("rise", t0, t1), ("fall", t1, stop))
         for window, (edge, start, end) in enumerate(edges, 1):
-            out_edge = edge if arc["positive"][tuple(sorted(side.items()))] else \
-                ("fall" if edge == "rise" else "rise")
+            out_edge = edge if follows else ("fall" if edge == "rise" else "rise")
             low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
             lines += [
                 f"meas tran delay{window} trig v({related}) val={vin * DELAY_SHARE:g} {edge}=1 "
@@ -114,11 +114,7 @@ def timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews, settles
                     f"meas tran q{supply}{window} integ i(v{supply}) from={start:.6g}n "
                     f"to={end:.6g}n"]
         lines.append(f"echo duq-point {point}")
-        names = ["delay1", "delay2", "slew1", "slew2", "end1", "end2", "qin1", "qin2"]
-        for supply in cell.supplies:
-            if supply not in library.GROUNDS:
-                names += [f"q{supply}1", f"q{supply}2"]
-        lines += [f"print {name}" for name in names]
+        lines += [f"print {name}" for name in ["end1", "end2"] + _measures(cell)]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -140,8 +136,6 @@ def leakage_deck(cell, corner, netlist, ports, states):
                 lines.append(f"print i(v{supply})")
         for name in cell.inputs():
             lines.append(f"print i(vin_{name})")
-        for name in cell.outputs():
-            lines.append(f"print v({name})")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -158,11 +152,8 @@ def run_ngspice(deck, folder, name):
     environment["PDK_ROOT"] = os.path.dirname(kit.kit_root())
     if shutil.which("ngspice") is None:
         raise CharacteriseError("ngspice is not on PATH")
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                                capture_output=True, text=True, timeout=NGSPICE_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise CharacteriseError(f"{path}: ngspice ran out of time") from None
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
@@ -198,8 +189,7 @@ def parse_output(log, path, returncode=0):
 def _require(values, names, path, point):
     missing = [name for name in names if name not in values or not math.isfinite(values[name])]
     if missing:
-        raise CharacteriseError(f"{path}: point {point}: measure {', '.join(missing)} failed "
-                                "(the output never crossed its threshold in the window)")
+        raise CharacteriseError(f"{path}: point {point}: measure {', '.join(missing)} failed")
 
 
 def settle_guess(load_pf):
@@ -286,8 +276,6 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
 
 
 def leakage_job(cell, corner, netlist, ports, folder):
-    import itertools
-
     inputs = cell.inputs()
     states = [dict(zip(inputs, levels)) for levels in itertools.product((0, 1),
                                                                          repeat=len(inputs))]
@@ -332,11 +320,6 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
     slews, loads = index["slews"], index["loads"]
     ports = subckt_ports(netlist, cell.name)
     arcs = library.arcs(cell)
-    for arc in arcs:
-        arc["positive"] = {}
-        for side in arc["sides"]:
-            low = library.evaluate(cell.pins[arc["output"]].function, {**side, arc["related"]: 0})
-            arc["positive"][tuple(sorted(side.items()))] = not low
 
     runs = os.path.join(work, corner.name, cell.name)
     shutil.rmtree(runs, ignore_errors=True)
@@ -377,7 +360,7 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
                 worst = {}
                 for s, side in enumerate(arc["sides"]):
                     values = results[(a, s, l)][i]
-                    positive = arc["positive"][tuple(sorted(side.items()))]
+                    positive = arc["positive"][s]
                     for window in (1, 2):
                         in_edge = "rise" if window == 1 else "fall"
                         out_edge = in_edge if positive else \

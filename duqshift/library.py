@@ -96,7 +96,8 @@ def evaluate(function, values):
 
 
 def arcs(cell):
-    """Each input to output arc with its timing sense and the side states that sensitise it."""
+    """Each input to output arc with its timing sense, the side states that sensitise it and
+    whether the output follows the input in each."""
     found = []
     for output in cell.outputs():
         function = cell.pins[output].function
@@ -105,20 +106,18 @@ def arcs(cell):
         inputs = cell.inputs()
         for related in inputs:
             others = [name for name in inputs if name != related]
-            rises, falls, sides = False, False, []
+            sides, positive = [], []
             for levels in itertools.product((0, 1), repeat=len(others)):
                 side = dict(zip(others, levels))
                 low = evaluate(function, {**side, related: 0})
                 high = evaluate(function, {**side, related: 1})
-                if low == high:
-                    continue
-                sides.append(side)
-                rises |= high > low
-                falls |= high < low
+                if low != high:
+                    sides.append(side)
+                    positive.append(high)
             if not sides:
                 continue
-            sense = ("non_unate" if rises and falls else
-                     "positive_unate" if rises else "negative_unate")
+            sense = ("non_unate" if len(set(positive)) > 1 else
+                     "positive_unate" if positive[0] else "negative_unate")
             found.append({"related": related, "output": output, "sense": sense,
-                          "sides": sides})
+                          "sides": sides, "positive": positive})
     return found

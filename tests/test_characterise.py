@@ -82,7 +82,6 @@ def test_netlist_without_the_cell_fails(tmp_path):
 def _one_load(netlist, folder, typical):
     cell = library.cell("duq_lsup_1")
     arc = library.arcs(cell)[0]
-    arc["positive"] = {(): True}
     ports = characterise.subckt_ports(netlist, cell.name)
     return characterise.timing_job(cell, typical, netlist, ports, arc, {}, 0.01, [0.0186],
                                    str(folder))
@@ -182,3 +181,20 @@ def test_corner_needs_vddh(tmp_path):
     with pytest.raises(corners.CornerError):
         corners.read_corners(str(path))
 
+
+
+def test_inverting_arcs_take_each_edge_from_its_own_window(tmp_path, monkeypatch):
+    # Y rises on a falling input, so a swapped sense would put the 2 kOhm fall into cell_rise
+    nor = library.Cell("duq_case_nor", 1, ("VDD", "VSS"),
+                       {"A": library.Pin("input", "VDD"), "B": library.Pin("input", "VDD"),
+                        "Y": library.Pin("output", "VDD", "!(A|B)")})
+    monkeypatch.setitem(library.CELLS, "duq_case_nor", nor)
+    result = characterise.characterise("duq_case_nor", "tt", case("char_rc_nor.spice"),
+                                       str(tmp_path), 2, SPECIFICATION)
+    assert [(arc["related"], arc["sense"]) for arc in result["arcs"]] == [
+        ("A", "negative_unate"), ("B", "negative_unate")]
+    for arc in result["arcs"]:
+        for edge, ohms in (("rise", RISE_OHMS), ("fall", FALL_OHMS)):
+            tau_ns = ohms * (RC_OWN_PF + result["loads_pf"][2]) * 1e-3
+            assert arc[f"cell_{edge}"][0][2] == pytest.approx(tau_ns * math.log(2), rel=0.05)
+    assert result["capacitance_pf"]["B"]["rise"] == pytest.approx(INPUT_PF, rel=0.02)

@@ -32,6 +32,8 @@ def test_isolation_and_gate_sensitises_each_input():
 def test_exclusive_or_is_non_unate_in_every_side_state():
     senses = _senses(_cell("A^B", ["A", "B"]))
     assert senses["A"] == ("non_unate", [{"B": 0}, {"B": 1}])
+    arc = library.arcs(_cell("A^B", ["A", "B"]))[0]
+    assert arc["positive"] == [True, False]
 
 
 def test_input_that_never_matters_has_no_arc():

@@ -117,7 +117,7 @@ pull-downs slowed the thin inverters more than they gained.
 
 The same bench was run once on the netlist that `signoff extract` writes from the drawn cell
 (Magic, 34.8 fF of wiring capacitance in all). This was a quick run with the sizing bench, not
-the project's toggle bench, which comes with the next issue.
+the project's toggle bench, which is not built yet.
 
 | Corner | Bisected (MHz) | Grid (MHz) | Rise (ps) | Fall (ps) | Skew (ps) | Duty error (points) | Shortest pulse (ps) |
 |---|---|---|---|---|---|---|---|
@@ -128,6 +128,14 @@ After extraction the cell misses the 1000 MHz row at tt and keeps the 400 MHz ro
 shortest pulse at tt (506 ps) is also just above the 500 ps phase of the chain at 1 GHz CLK.
 The wiring adds most on n1 and n2, whose Metal3 trunks cross most of the cell, so shorter
 trunks and smaller gate loads on those two nodes are the first things to try.
+
+### Timing and power
+
+The Liberty tables come from the extracted netlist (doc/characterisation.md). In the Liberty
+files of commit b313e58, at an input slew of 0.3294 ns and 64.8 fF on X, the tt corner gives
+1227 ps rising and 1184 ps falling, four times sg13g2_buf_1 at the same point, and each edge of
+X costs about 0.53 pJ, almost all of it from VDDH. A sees 3.1 fF. The leakage is about 114 pW at tt, nearly all of it from the two thin
+inverters on VDD, which are the same size and so leak alike in either state.
 
 ### Layout
 

@@ -1,0 +1,98 @@
+# Characterisation
+
+Every Liberty figure of duqshift comes from ngspice runs on the netlist that `signoff extract`
+writes (build/extracted/CELL.spice), with the kit's PSP models at the corner's process. signoff
+simulates the same netlist again in its arcs check, so the two agree only if we characterise
+exactly that netlist and drive it the way signoff does.
+
+## What is measured
+
+| Figure | How |
+|---|---|
+| delay | input at 50% of its own supply to output at 50% of its own supply |
+| transition | output from 20% to 80% of its supply (80% to 20% falling) |
+| internal energy | charge from each supply times its voltage over the edge's window, less that supply's DC leakage in the final state, and less C·VDDH² from the output's supply on a rising output |
+| input capacitance | charge into the input over an edge, divided by its swing |
+| leakage | DC operating point in each input state, power from every supply |
+
+The index is the kit's own: the slews and loads of the sg13g2_stdcell buffer of the same drive
+(sg13g2_buf_1 for a _1 cell), read from the kit's Liberty of the same corner
+(sg13g2_stdcell_typ_1p20V_25C for tt, sg13g2_stdcell_slow_1p08V_125C for ss). Its
+max_capacitance and max_transition are stated in our Liberty too, and the writer refuses them
+where they would lie past the characterised index. Units and thresholds are read from the same
+file and checked against the ones we measure at.
+
+The input is a straight ramp whose 20% to 80% time is the index slew, so the full ramp lasts
+slew / 0.6. This is the waveform that signoff drives in its arcs check. Each run applies a rising
+and then a falling input edge, and the output carries the load of the table point. Side inputs
+are held at every state that lets the arc through, and the slowest state is kept.
+
+Each point's energy is split by supply (one internal_power group with related_pg_pin for VDD
+and one for VDDH), so a power-aware flow can charge the 3.3 V domain separately. The input
+capacitance is the median over the table points whose ramp spans at least 10 time steps,
+because a ramp crossed in one or two steps integrates its charge up to 10% wrong. Gate current
+that a driver feeds into a high input is counted as leakage on that input's supply, as signoff
+counts it.
+
+## Windows and time steps
+
+One ngspice process runs a whole column of the table (one load, all seven slews), with the
+models loaded once and `alterparam` between points. A probe at the fastest slew comes first and
+sets the column's window and time step: the window after each input ramp is the probe's delay
+plus three output transitions, and the largest step is a fifth of the output's transition,
+between 1 ps and 200 ps. An edge whose output has not come within 2% of its rail by the end of
+its window is run again with the window doubled, at most five times, and then the
+characterisation fails. Columns run in parallel, `JOBS` at a time, one ngspice thread each.
+
+The step follows the output edge because a step sized from the window put up to 13% of error
+into the fastest output transitions, where the input ramp is long and the output edge is sharp.
+
+## Checks on the method
+
+The tt table of duq_lsup_1 was run again with a 1 ps largest step, from the decks that the
+characteriser of commit b313e58 wrote with only the step changed. The largest differences
+against the characterised table were:
+
+| Figure | Largest difference over the 49 points |
+|---|---|
+| delay | 5.8 ps (0.36%) |
+| transition | 8.0 ps (0.67%), or 1.9% (0.8 ps) on the fastest edge |
+| charge from VDDH over an edge | 0.9% |
+| charge from VDD over an edge | 3.6% |
+| charge into A, on the 22 points that set the input capacitance | 1.7% |
+
+signoff's arcs check allows 5% or 2 ps on delays and slews and a factor of 1.35 on capacitance,
+leakage and energy.
+
+A behavioural stand-in for duq_lsup_1 (tests/cases/char_rc_shifter.spice: X rises through
+1 kOhm and falls through 2 kOhm into 5 fF plus the load, 2 fF on A, 1 GOhm from VDDH to VSS)
+is characterised over the kit's index by `make unit`, and its delays (RC ln 2), transitions
+(RC ln 4), input capacitance, leakage (VDDH² / 1 GOhm) and rise energy (minus C·VDDH², since a
+behavioural source charges X) are compared with those hand figures within 5%.
+
+As a second simulation, the characteriser of commit b313e58 was run on the kit's sg13g2_buf_1,
+extracted by `signoff extract`, with the cell added to the library table for that run only. At
+slew 0.3294 ns and load 0.0648 pF it gave
+313.7 / 282.4 ps for buf_1 at tt, against 317.8 / 287.2 ps in the kit's Liberty, and
+464.2 / 430.5 ps at ss against 475.8 / 439.0 ps. The kit's tables come from its own
+characterisation of its own netlists, so 1 to 3% is the agreement to expect.
+
+## duq_lsup_1 beside sg13g2_buf_1
+
+At the middle of the table (input slew 0.3294 ns, load 0.0648 pF), from the Liberty files that
+`make update` wrote for commit b313e58. The buffer's figures are the kit's Liberty at the same
+point. The specify delays of verilog/duq_lsup_1.v are the tt entries of this point.
+
+| Figure | duq_lsup_1 tt | sg13g2_buf_1 tt | duq_lsup_1 ss | sg13g2_buf_1 ss |
+|---|---|---|---|---|
+| delay, rise / fall (ps) | 1226.5 / 1184.2 | 317.8 / 287.2 | 2026.2 / 1978.2 | 475.8 / 439.0 |
+| transition, rise / fall (ps) | 443.3 / 509.1 | 271.8 / 205.6 | 697.6 / 804.6 | 418.5 / 337.5 |
+| input capacitance (fF) | 3.13 | 2.26 | 3.01 | 2.12 |
+| leakage, A low / high (pW) | 113.9 / 113.3 | 114.0 / 106.6 | 1012 / 917 | 569.0 / 494.5 |
+| internal energy, rise / fall (fJ) | 523.4 / 555.3 | 5.9 / 6.1 | 429.0 / 466.1 | 4.7 / 4.6 |
+| area (um2) | 185.07 | 7.26 | | |
+
+The shifter's energy is almost all drawn from VDDH (499.5 of 523.4 fJ on a rising X at tt). Its
+internal nodes swing 3.3 V across thick gates of 0.5 and 0.6 um length, and each pull-down has to
+overcome a pulsed pull-up, so an edge costs about 90 times the buffer's. Its delay is four times
+the buffer's, which is what the 1.2 V drive of a thick NMOS allows.
