@@ -60,6 +60,16 @@ def _supplies(cell, corner):
     return [f"v{name} {name} 0 {corner.supply(name):g}" for name in cell.supplies]
 
 
+def _output_edge(input_edge, positive):
+    if positive:
+        return input_edge
+    return "fall" if input_edge == "rise" else "rise"
+
+
+def _step_ps(step):
+    return min(STEP_MAX_PS, max(STEP_MIN_PS, step))
+
+
 def _instance(cell, ports):
     missing = [name for name in list(cell.pins) + list(cell.supplies) if name not in ports]
     if missing:
@@ -97,7 +107,7 @@ def timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews, settles
                   f"tran {step:.4g}p {stop + 0.01:.6g}n"]
         edges = (("rise", t0, t1), ("fall", t1, stop))
         for window, (edge, start, end) in enumerate(edges, 1):
-            out_edge = edge if follows else ("fall" if edge == "rise" else "rise")
+            out_edge = _output_edge(edge, follows)
             low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else (SLEW_HIGH, SLEW_LOW)
             lines += [
                 f"meas tran delay{window} trig v({related}) val={vin * DELAY_SHARE:g} {edge}=1 "
@@ -224,8 +234,7 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
     for attempt in range(SETTLE_TRIES):
         name = f"probe{attempt}"
         deck = timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews[:1],
-                           [settle], [min(STEP_MAX_PS, max(STEP_MIN_PS,
-                                                            settle * 1000 / STEPS_PER_SETTLE))])
+                           [settle], [_step_ps(settle * 1000 / STEPS_PER_SETTLE)])
         points = run_ngspice(deck, folder, name)
         path = os.path.join(folder, f"{name}.sp")
         if len(points) != 1:
@@ -246,8 +255,7 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
     # the output is within 2% of its rail about 2.3 transitions after its 50% point
     edge = max(probe["delay1"], probe["delay2"]) + 3 * max(probe["slew1"], probe["slew2"])
     settles = [max(settle_guess(0), edge * 1e9)] * len(slews)
-    step = min(STEP_MAX_PS, max(STEP_MIN_PS, min(probe["slew1"], probe["slew2"]) * 1e12
-                                / STEPS_PER_EDGE))
+    step = _step_ps(min(probe["slew1"], probe["slew2"]) * 1e12 / STEPS_PER_EDGE)
     done = [None] * len(slews)
     for attempt in range(SETTLE_TRIES):
         todo = [i for i, value in enumerate(done) if value is None]
@@ -363,8 +371,7 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
                     positive = arc["positive"][s]
                     for window in (1, 2):
                         in_edge = "rise" if window == 1 else "fall"
-                        out_edge = in_edge if positive else \
-                            ("fall" if in_edge == "rise" else "rise")
+                        out_edge = _output_edge(in_edge, positive)
                         delay = values[f"delay{window}"] * 1e9
                         if out_edge in worst and worst[out_edge][0] >= delay:
                             continue

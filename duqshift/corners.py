@@ -109,14 +109,19 @@ def read_liberty_text(text, where="Liberty text"):
         raise CornerError(f"{where}: not a Liberty file ({str(error).splitlines()[0]})") from None
 
 
-def _axis(table, key, where):
+def table_rows(table, key, where):
+    """The rows of numbers of a Liberty array attribute such as index_1 or values."""
     if key not in table:
         raise CornerError(f"{where}: no {key}")
     try:
-        values = [float(word) for word in
-                  "".join(item.value for item in table[key]).replace("\\", "").split(",")]
+        return [[float(word) for word in item.value.replace("\\", "").split(",")]
+                for item in table[key]]
     except (ValueError, AttributeError, TypeError):
         raise CornerError(f"{where}: {key} is not a list of numbers") from None
+
+
+def _axis(table, key, where):
+    values = [value for row in table_rows(table, key, where) for value in row]
     if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])) or values[0] <= 0:
         raise CornerError(f"{where}: {key} must rise from above zero")
     return values
@@ -129,11 +134,18 @@ def _number(group, key, where):
     return float(value)
 
 
-def cell_text(path, cell):
-    """The library with only the one cell group left in it, which parses in milliseconds."""
+def _split_header(path):
+    """The library's text, and where its first cell group starts (None if it has none)."""
     if not os.path.isfile(path):
         raise CornerError(f"{path}: no such file")
     text = open(path).read()
+    head = re.search(r"^\s*cell\s*\(", text, re.M)
+    return text, head.start() if head else None
+
+
+def cell_text(path, cell):
+    """The library with only the one cell group left in it, which parses in milliseconds."""
+    text, head = _split_header(path)
     match = re.search(rf"^\s*cell\s*\(\s*\"?{re.escape(cell)}\"?\s*\)\s*{{", text, re.M)
     if not match:
         raise CornerError(f"{path}: no cell {cell}")
@@ -143,17 +155,13 @@ def cell_text(path, cell):
         end += 1
     if depth:
         raise CornerError(f"{path}: the group of cell {cell} is not closed")
-    head = re.search(r"^\s*cell\s*\(", text, re.M)
-    return text[:head.start()] + text[match.start():end] + "\n}\n"
+    return text[:head] + text[match.start():end] + "\n}\n"
 
 
 def header_text(path):
     """The library's attributes and templates, without its cells."""
-    if not os.path.isfile(path):
-        raise CornerError(f"{path}: no such file")
-    text = open(path).read()
-    head = re.search(r"^\s*cell\s*\(", text, re.M)
-    return (text[:head.start()] if head else text.rstrip().rstrip("}")) + "\n}\n"
+    text, head = _split_header(path)
+    return (text[:head] if head is not None else text.rstrip().rstrip("}")) + "\n}\n"
 
 
 def kit_index(path, reference, library=None):

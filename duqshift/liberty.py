@@ -3,12 +3,11 @@
 import argparse
 import json
 import os
-import re
 import sys
 
 from liberty.types import Attribute, EscapedString, Group
 
-from duqshift import corners, library
+from duqshift import corners, kit, library
 
 # what our tables are measured in, which the kit's Liberty must state too
 UNITS = {"time_unit": "1ns", "leakage_power_unit": "1pW", "voltage_unit": "1V",
@@ -177,20 +176,14 @@ def cell_group(cell, result, area, corner):
 
 
 def lef_area(path, cell):
-    if not os.path.isfile(path):
-        raise LibertyError(f"{path}: no such file")
-    text = open(path).read()
-    body = re.search(rf"^MACRO\s+{re.escape(cell)}\s*\n(.*?)^END\s+{re.escape(cell)}\b", text,
-                     re.M | re.S)
-    if not body:
-        raise LibertyError(f"{path}: no MACRO {cell}")
-    size = re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", body.group(1), re.M)
-    if not size:
-        raise LibertyError(f"{path}: MACRO {cell} has no SIZE")
     try:
-        return float(size.group(1)) * float(size.group(2))
-    except ValueError:
-        raise LibertyError(f"{path}: MACRO {cell} has a garbled SIZE") from None
+        macros = kit.read_macros(path)
+    except kit.KitError as error:
+        raise LibertyError(str(error)) from None
+    if cell not in macros:
+        raise LibertyError(f"{path}: no MACRO {cell}")
+    width, height = macros[cell]["size"]
+    return width * height
 
 
 def library_text(corner, results, areas, kit_library):

@@ -20,16 +20,10 @@ class VerilogError(Exception):
 
 
 def _values(table, key, where):
-    if key not in table:
-        raise VerilogError(f"{where}: no {key}")
-    rows = []
-    for item in table[key]:
-        text = getattr(item, "value", item)
-        try:
-            rows.append([float(word) for word in str(text).replace("\\", "").split(",")])
-        except ValueError:
-            raise VerilogError(f"{where}: {key} is not a list of numbers") from None
-    return rows
+    try:
+        return corners.table_rows(table, key, where)
+    except corners.CornerError as error:
+        raise VerilogError(str(error)) from None
 
 
 def _entry(table, where):
