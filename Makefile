@@ -20,7 +20,7 @@ BUILD := build
 TEMPLATE := template/duq_template.json
 
 .PHONY: all views cdl gds lef template extract characterise lib verilog update test unit \
-	wells signoff clean
+	wells hvgate signoff clean
 
 all: views lib verilog
 
@@ -93,6 +93,11 @@ unit:
 # NW.b1 between wells of different supplies, which the kit deck does not see inside a cell
 wells: gds
 	@for cell in $(CELLS); do $(PYTHON) -m duqshift.wells $(BUILD)/gds/$$cell.gds $$cell || exit 1; done
+
+# thick oxide at its rated length on every net that can reach 3.3 V
+hvgate: $(CELLS:%=$(BUILD)/extracted/%.spice)
+	@counts=$$($(PYTHON) -m duqshift.hvgate $^) || exit 1; echo "$$counts"; \
+	  ! echo "$$counts" | grep -q ' = [1-9]'
 
 signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml

@@ -1,0 +1,4 @@
+* hvgate: a transistor without a length
+.subckt duq_lsup_1 A X VDD VDDH VSS
+X0 X A VDDH VDDH sg13_hv_pmos w=1u
+.ends duq_lsup_1
