@@ -1,6 +1,8 @@
 # duqshift: double-height level shifters, isolation cells and a quadrature clock for IHP SG13G2
 
 CELLS := duq_lsup_1
+# kit buffers that the toggle benches run beside the shifters
+REFERENCES := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
 # the specification's CI corners, whose Liberty files signoff reads
 CORNERS := tt ss
 
@@ -30,7 +32,7 @@ cdl: $(CELLS:%=$(BUILD)/cdl/%.cdl)
 gds: $(CELLS:%=$(BUILD)/gds/%.gds)
 lef: $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/duq_double.lef
 template: $(BUILD)/template/duq_template.json
-extract: $(CELLS:%=$(BUILD)/extracted/%.spice)
+extract: $(CELLS:%=$(BUILD)/extracted/%.spice) $(REFERENCES:%=$(BUILD)/extracted/%.spice)
 CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%.json))
 characterise: $(CHARACTERISED)
 lib: $(BUILD)/lib/stamp
@@ -59,6 +61,9 @@ $(BUILD)/lef/duq_double.lef: duqshift/lef.py $(TEMPLATE)
 # the netlist that signoff simulates again, which is the one we characterise
 $(BUILD)/extracted/%.spice: $(BUILD)/gds/%.gds cdl/%.cdl signoff/duqshift.toml
 	$(SIGNOFF) extract signoff/duqshift.toml $*
+
+$(BUILD)/extracted/sg13g2_%.spice: signoff/duqshift.toml
+	$(SIGNOFF) extract signoff/duqshift.toml sg13g2_$*
 
 # tables of one cell at one corner, from its extracted netlist
 .SECONDEXPANSION:

@@ -55,6 +55,21 @@ def cell(name):
     return CELLS[name]
 
 
+# kit buffers that the benches run beside our cells
+KIT_CELLS = {
+    f"sg13g2_buf_{drive}": Cell(
+        name=f"sg13g2_buf_{drive}", drive=drive, supplies=("VDD", "VSS"),
+        pins={"A": Pin("input", "VDD"), "X": Pin("output", "VDD", "A")})
+    for drive in (1, 2, 4)
+}
+
+
+def kit_cell(name):
+    if name not in KIT_CELLS:
+        raise LibraryError(f"no kit cell {name} among the benches' references")
+    return KIT_CELLS[name]
+
+
 # functions
 
 _TOKENS = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([!&|()^']))")
