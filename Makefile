@@ -92,7 +92,8 @@ update: views lib verilog
 	cp $(BUILD)/lib/*.lib lib/
 	cp $(CELLS:%=$(BUILD)/verilog/%.v) verilog/
 
-unit:
+# some tests simulate the extracted netlists
+unit: extract
 	$(PYTHON) -m pytest -q tests
 
 # NW.b1 between wells of different supplies, which the kit deck does not see inside a cell

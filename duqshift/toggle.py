@@ -12,12 +12,13 @@ import numpy
 from duqshift import characterise, corners, library
 
 # fixed grid; every fmax limit of the specification must be one of its points
-GRID_MHZ = (tuple(range(50, 1000, 50)) + tuple(range(1000, 2000, 100)) +
-            tuple(range(2000, 4000, 250)) + tuple(range(4000, 9001, 500)))
+GRID_MHZ = (tuple(range(100, 400, 100)) + tuple(range(400, 1000, 50)) +
+            tuple(range(1000, 2000, 100)) + tuple(range(2000, 4000, 250)) +
+            tuple(range(4000, 9001, 500)))
 
 SETTLE_CYCLES = 8
 JUDGED_CYCLES = 4
-STEPS_PER_PERIOD = 50
+STEPS_PER_PERIOD = 40
 SWING_LOW, SWING_HIGH = 0.1, 0.9
 # grid points simulated by one ngspice process
 POINTS_PER_RUN = 4

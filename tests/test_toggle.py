@@ -119,12 +119,12 @@ def test_rate_ignores_a_pass_above_a_fail_in_any_order():
 
 
 def test_rate_is_zero_when_the_lowest_point_fails():
-    assert toggle.rate([toggle.Point(50, False)]) == 0
+    assert toggle.rate([toggle.Point(toggle.GRID_MHZ[0], False)]) == 0
 
 
 def test_rate_needs_every_point_below():
-    points = [point for point in grid_points(lambda mhz: True) if point.mhz != 150]
-    with pytest.raises(toggle.ToggleError, match="150 MHz"):
+    points = [point for point in grid_points(lambda mhz: True) if point.mhz != 450]
+    with pytest.raises(toggle.ToggleError, match="450 MHz"):
         toggle.rate(points)
 
 
@@ -134,7 +134,7 @@ def test_rate_at_the_top_of_the_grid():
 
 
 def test_delays_moved_by_half_a_period_fail():
-    lowest = toggle.Point(50, True, "", 0, 300, 300)
+    lowest = toggle.Point(100, True, "", 0, 300, 300)
     kept = toggle.paired(toggle.Point(1000, True, "", 0, 799, 300), lowest)
     lost = toggle.paired(toggle.Point(1000, True, "", 0, 800, 300), lowest)
     assert kept.passed and not lost.passed
