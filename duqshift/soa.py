@@ -22,6 +22,8 @@ TOGGLE_MHZ = 200.0
 TOGGLE_CYCLES = 4
 LEAD_NS = 1.0
 STEP_PS = 10.0
+# power-up moves no faster than its 20 ns ramps
+POWER_UP_STEP_PS = 100.0
 
 # Supplies ramp in 20 ns, about twenty times the cell's delay at ss, so every node follows them
 # as it would behind a regulator, and each ramp is followed by 50 ns. In duq_lsup_1 every node is
@@ -187,10 +189,12 @@ def deck(cell, subcircuit, run, settings, data):
     levels = {"VDD": settings["vdd"], "VDDH": settings["vddh"]}
     if run == "toggle":
         stop = LEAD_NS + TOGGLE_CYCLES * 1e3 / TOGGLE_MHZ
+        step = STEP_PS
         waves = {name: f"{volts:g}" for name, volts in levels.items()}
     else:
         order = POWER_UPS[run.split("_inputs_")[0]]
         stop = LEAD_NS + len(order) * (RAMP_NS + SETTLE_NS)
+        step = POWER_UP_STEP_PS
         waves = {}
         for position, name in enumerate(order):
             start = LEAD_NS + position * (RAMP_NS + SETTLE_NS)
@@ -221,7 +225,7 @@ def deck(cell, subcircuit, run, settings, data):
     lines.append(f"xdut {' '.join(subcircuit.ports)} {subcircuit.name}")
     lines += [".control",
               "set num_threads=1",
-              f"tran {STEP_PS:g}p {stop:g}n 0 {STEP_PS:g}p",
+              f"tran {step:g}p {stop:g}n 0 {step:g}p",
               "set wr_singlescale",
               "set wr_vecnames",
               f"wrdata {data} {' '.join(vectors(subcircuit).values())}",
