@@ -384,7 +384,8 @@ cell.pin("X", "Metal1", xx - pad_half, T["X"] - pad_half,
 # ThickGateOx that the neighbours share
 dbu = cell.layout.dbu
 psd = cell.region("pSD").merged().sized(int(round(rules["pSD_d"] / dbu)))
-room = db.DBox(placed["M10"].box.right, placed["M20"].box.top, placed["M22"].box.left,
+column = placed["M20"].box
+room = db.DBox(column.left, column.top, column.right,
                min(placed["M22"].box.top, placed["M10"].box.top))
 free = (db.Region(room.to_itype(dbu)) - psd).bbox().to_dtype(dbu)
 tie = cell.rect("Activ", free.left, free.bottom, free.right,
