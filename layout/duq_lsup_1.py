@@ -183,8 +183,9 @@ keeper_bottom = keeper_pad - rules["Cnt_a"] / 2 - rules["Cnt_e"] - DEVICES["M11"
 place("M12", placed["M7"].strips[-1].left - rules["Cnt_c"], keeper_bottom)
 place("M11", placed["M9"].strips[0].right + rules["Cnt_c"] - keeper.width(), keeper_bottom)
 
-pmos_right = max(d.box.right for d in placed.values() if d.kind == "pmosHV")
-nmos_right = max(d.box.right for d in placed.values() if d.kind == "nmosHV")
+island = [placed[name] for name in STRIPS]
+pmos_right = max(d.box.right for d in island if d.kind.startswith("pmos"))
+nmos_right = max(d.box.right for d in island if d.kind.startswith("nmos"))
 island_right = pmos_right + rules["NW_c1"]
 width = max(island_right + template["island"]["clearance"],
             nmos_right + rules["NW_d1"] + template["nwell_lv"]["reach"])
@@ -380,8 +381,8 @@ trunk(T["X"], [xx, center(m21_drain)])
 cell.pin("X", "Metal1", xx - pad_half, T["X"] - pad_half,
          xx + 3 * tracks["Metal2"]["pitch"], T["X"] + pad_half)
 
-# VDDH tie above the D column's PMOS, clear of the pSD of it and its neighbours, under the
-# ThickGateOx that the neighbours share
+# VDDH tie above the D column's PMOS, clear of the pSD around it, under the ThickGateOx that
+# its neighbours share; its Metal1 runs onto D's VDDH strap
 dbu = cell.layout.dbu
 psd = cell.region("pSD").merged().sized(int(round(rules["pSD_d"] / dbu)))
 column = placed["M20"].box
@@ -398,10 +399,9 @@ for i in range(count):
     cx = first + i * pitch
     cell.rect("Cont", cx - contact / 2, tie.center().y - contact / 2, cx + contact / 2,
               tie.center().y + contact / 2)
-cell.rect("Metal1", first - contact / 2 - rules["Cnt_c"], tie.bottom,
-          first + (count - 1) * pitch + contact / 2 + rules["Cnt_c"], tie.top)
-cell.rect("Metal1", center(tie) - contact / 2 - rules["Cnt_c"], tie.bottom,
-          center(tie) + contact / 2 + rules["Cnt_c"], strap)
+vddh = strip("M20", "VDDH")
+cell.rect("Metal1", min(first - contact / 2 - rules["Cnt_c"], vddh.left), tie.bottom,
+          max(first + (count - 1) * pitch + contact / 2 + rules["Cnt_c"], vddh.right), tie.top)
 
 # the strap and the via stack to the pin
 pin = template["vddh_pin"]
