@@ -33,27 +33,27 @@ Plan review
      - medium
      - Thick NMOS pull-downs driven from the 1.2 V inverters, effort on the pull-up side,
        sizing from about 20 uA/um at ss.
-     - The sizing runs of duq_lsup_1 in doc/design_notes.md, which use 4.2 um thick pull-downs
-       driven from the thin inverters. The toggle rows wait for the bench (pending rows
-       lsup_1_*).
+     - toggle_duq_lsup_1 in signoff run, at tt, ss and VDDH = 3.6 V on the extracted
+       netlist, with 4.2 um thick pull-downs driven from the thin inverters. The variants are in
+       the design notes (duq_lsup_1, Sizing runs and Speed after extraction).
    * - 3
      - X taken from one internal node follows a fast pull-down on one edge and a weak pull-up
        on the other, with 30 to 472 ps of skew at tt.
      - high
      - Pulsed pull-ups with weak keepers and a split output (NMOS on n1, PMOS on n2i), so that
        each edge of X waits for one pull-down and one pull-up. Eight variants with their skews
-       are in doc/design_notes.md.
-     - Schematic runs at tt, ss, VDDH 3.6 V and sf (skew -70 to -13 ps at the toggle rate) and
-       a quick run on the extracted netlist (43 ps at tt, 20 ps at ss), both in
-       doc/design_notes.md. The toggle rows wait for the bench.
+       are in the design notes (duq_lsup_1, Sizing runs).
+     - toggle_duq_lsup_1, which prints both delays and their skew at the rate and judges the
+       duty row lsup_1_duty at tt and ss. The schematic runs at sf are in the design notes
+       (duq_lsup_1, Sizing runs).
    * - 4
      - A 250 ps phase peaked at 82% of VDDH through a DCVS that met its toggle rows, and no
        row judged the 3.3 V phases.
      - high
      - Chain bench and rows on the whole phase path at VDDH. The toggle bench prints the
        shortest pulse that reaches 90%.
-     - The 25% pulse cases in doc/design_notes.md (500 ps at tt and 1250 ps at ss pass on the
-       schematic, 250 ps is lost). The chain rows wait for the block.
+     - min_pulse_ps of toggle_duq_lsup_1 on the extracted netlist, and the 25% pulse cases of
+       the design notes (duq_lsup_1, Sizing runs). The chain rows wait for the block.
    * - 5
      - The down-shifter's thick inverter on VDD has unequal edges (123 to 327 ps of skew).
      - high
@@ -74,8 +74,9 @@ Plan review
        hvgate fault is not caught.
      - medium
      - ThickGateOx per device, merged only where two are closer than TGO.e.
-     - duq_lsup_1 layout (duqshift/draw.py, Cell.merge_thick_oxide). The fault waits for the
-       hvgate check (pending row plan:fault:lsup_1_lv_on_3v3).
+     - The fault lsup_1_lv_on_3v3, whose patched copy stays clean in drc and lvs and fails
+       the row lsup_1_hvgate, and tests/test_hvgate.py, which runs hvgate on the patched
+       extracted netlist and finds exactly the swapped device.
    * - 8
      - Bench and Liberty names differed from the specification.
      - medium
@@ -88,9 +89,9 @@ Plan review
      - medium
      - Thin-oxide rows in volts, thick devices that see VDDH at 0.6 um (NMOS) and 0.5 um
        (PMOS), checked by hvgate.
-     - Every thick device of duq_lsup_1 is drawn at these lengths or longer
-       (cdl/duq_lsup_1.cdl, checked by signoff's lvs). The soa and hvgate rows wait for their
-       benches.
+     - The rows lsup_1_soa_lv, lsup_1_soa_hv and lsup_1_hvgate in signoff run. The soa bench
+       prints the worst device over a toggling run and both power-up orders at 3.6 V, and
+       hvgate checks the rated lengths on every net that can reach VDDH.
    * - 10
      - The VDDH strap and pins carry more than the current density allows at minimum width.
      - medium
@@ -106,7 +107,7 @@ Plan review
      - A second routing run breaks the CI budget.
      - medium
      - One block that grows with the library.
-     - doc/ci_time.md, with the measured stages of one CI run.
+     - The CI time notes, with the measured stages of one CI run.
    * - 13
      - The block's phase paths were unequal and READY was wrong.
      - low
@@ -140,7 +141,7 @@ Cases from the second review
        worse phase, width and gap.
      - Not built yet. The specification now holds the rows chain_phase_high_vddh,
        chain_width_high_vddh and chain_gap_high_vddh, which stand on the pending list until
-       the chain bench exists. The 3.6 V runs of duq_lsup_1 in doc/design_notes.md include a
+       the chain bench exists. The 3.6 V runs of duq_lsup_1 in the design notes include a
        25% pulse.
    * - 3
      - With VDD off, the monitor (duq_isohi_1, duq_lsup_4) and the ISO echo (duq_lsup_2) are
@@ -151,6 +152,39 @@ Cases from the second review
      - Not built yet. The specification now holds the rows lsup_2_vddoff_x,
        lsup_2_vddoff_current, lsup_4_vddoff_x and lsup_4_vddoff_current, which stand on the
        pending list until both cells and the vddoff bench exist.
+
+Review of the changes after the first cell
+------------------------------------------
+
+The numbers are the review's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - Taking the highest grid point below which every point passes reads 400 MHz for a cell
+       that passes 100 to 300 MHz and fails at 400 MHz, so the 400 MHz row would pass on a
+       failing run.
+     - high
+     - The rate is the highest grid point that passes together with every point below it,
+       and every fmax limit of the specification lies on the grid.
+     - tests/test_toggle.py: a grid that passes to 300 MHz and fails at 400 MHz reports 300,
+       a pass above a fail reports the lower rate in any order, and a limit off the grid
+       (1050 MHz) stops the bench.
+   * - 15
+     - At a fixed 1 ps step one run took 2.7 s at 1 GHz and 19.9 s at 100 MHz, and an upward
+       scan over every shifter would push CI to about 70 minutes.
+     - high
+     - Each run's largest step is a 40th of its period and its length 14.5 periods, four
+       grid points share one ngspice process, and the scan stops at its first failing point.
+     - The CI time notes: the toggle benches of duq_lsup_1 and the three kit buffers took 73 s
+       on 2 cores, and the projection for six shifters and three buffers is under 5 minutes.
 
 Found during the work on duq_lsup_1
 -----------------------------------
@@ -178,9 +212,9 @@ Found during the work on duq_lsup_1
      - Pass and fail of the toggle bench are not monotonic in frequency. A bisection stepped
        over a failing band and reported 1126 MHz for a cell that fails at 750 MHz.
      - medium
-     - The toggle rate is confirmed on a grid below the bisected value.
-     - The sizing runs in doc/design_notes.md. The project's toggle bench waits for the next
-       issue (pending row plan:bench:toggle_grid).
+     - The toggle bench scans a fixed grid from the bottom and reports the highest point that
+       passes together with every point below it.
+     - tests/test_toggle.py (a pass above a fail, in any order, reports the lower rate).
    * - 3
      - The kit's ntap1 PCell draws nBuLay, which must stay 2.2 um from a 1.2 V NWell of
        another net (NBL.d), more than the island clearance of the template.
@@ -194,8 +228,8 @@ Found during the work on duq_lsup_1
      - medium
      - A probe at the fastest slew sets each column's largest step to a fifth of the output
        transition.
-     - The 1 ps comparison in doc/characterisation.md (transitions within 0.67%) and signoff's
-       arcs check at tt and ss.
+     - The 1 ps comparison in the characterisation notes (transitions within 0.67%) and
+       signoff's arcs check at tt and ss.
    * - 5
      - Internal energy less the supply current at the end of each window, times the window,
        varied by up to 30% between neighbouring table points, because a node still settling

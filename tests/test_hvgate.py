@@ -1,4 +1,5 @@
 import re
+import shutil
 import subprocess
 import sys
 
@@ -127,3 +128,34 @@ def test_exit_status_of_the_command():
     broken = subprocess.run([*command, case("hvgate_unknown_model.spice")], cwd=ROOT,
                             capture_output=True, text=True)
     assert broken.returncode != 0 and broken.stdout == ""
+
+
+# the planted fault lsup_1_lv_on_3v3 on a copy of the project
+
+FAULT = "tests/faults/lsup_1_lv_on_3v3.patch"
+
+
+def test_patched_copy_has_exactly_the_swapped_device(tmp_path):
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True, text=True,
+                           check=True).stdout.split()
+    if FAULT not in files:
+        pytest.fail(f"{FAULT} is not committed")
+    copy = tmp_path / "copy"
+    for name in files:
+        target = copy / name
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(f"{ROOT}/{name}", target)
+    with open(copy / FAULT) as patch:
+        subprocess.run(["patch", "-p1", "-s"], cwd=copy, stdin=patch, check=True)
+    subprocess.run(["make", "-s", "build/gds/duq_lsup_1.gds"], cwd=copy, check=True,
+                   capture_output=True)
+    subprocess.run(["signoff", "extract", "signoff/duqshift.toml", "duq_lsup_1"], cwd=copy,
+                   check=True, capture_output=True)
+    netlist = copy / "build" / "extracted" / "duq_lsup_1.spice"
+    thin = [line.split() for line in netlist.read_text().splitlines()
+            if " sg13_lv_pmos " in line and line.split()[1:4:2].count("X")]
+    assert len(thin) == 1
+
+    nets, lines = hvgate.check([str(netlist)])["duq_lsup_1"]
+    assert offenders(lines) == [thin[0][0]]
+    assert "thin gate on n2i" in lines[0]

@@ -10,7 +10,7 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 
 | Cell | Function | Supplies | State |
 |---|---|---|---|
-| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; benches open |
+| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; toggle, soa and hvgate rows met, goals open |
 | duq_lsup_2, duq_lsup_4 | X = A, stronger drives | VDD, VDDH, VSS | planned |
 | duq_lsupiso_1 | X = A & !ISO, held low with VDD off | VDD, VDDH, VSS | planned |
 | duq_lsdn_1, duq_lsdn_4 | X = A, 3.3 V to 1.2 V | VDD, VSS | planned |
@@ -21,7 +21,8 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
 the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The
 3.3 V supply VDDH enters on a Metal4 bar inside the cell, at the same x in every VDDH cell.
-doc/design_notes.md explains the circuits and doc/design_review.rst the review of the plan.
+doc/design_notes.md explains the circuits, doc/benches.md our benches and doc/design_review.rst
+the review of the plan.
 
 ## Set-up
 
@@ -34,7 +35,10 @@ writes the netlist of each cell with `signoff extract`, and `make characterise` 
 it at the specification's CI corners (tt and ss); `JOBS=N` sets the number of ngspice runs at
 once. doc/characterisation.md describes the method and its accuracy.
 `make wells` is our own check of NW.b1 between the 1.2 V and 3.3 V wells of a cell, which the
-kit's DRC deck does not apply inside a cell whose devices join both supplies.
+kit's DRC deck does not apply inside a cell whose devices join both supplies. `make hvgate` runs
+the own check that every gate on a net that can reach 3.3 V is thick and every thick device
+there has its rated length. signoff runs it, the toggle benches (duqshift/toggle.py) and the
+soa bench (duqshift/soa.py) as benches of the specification.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
 Debian packages, runs `make test` and prints signoff/pending.
 

@@ -113,50 +113,115 @@ circuit. The node capacitance of n1 and n2 is mostly thick gate load, and a 4.2 
 with 1.2 V on its gate takes about 300 ps to bring such a node to mid-rail at tt. Larger
 pull-downs slowed the thin inverters more than they gained.
 
-### Extracted netlist
+### Speed after extraction
 
-The same bench was run once on the netlist that `signoff extract` writes from the drawn cell
-(Magic, 34.8 fF of wiring capacitance in all). This was a quick run with the sizing bench, not
-the project's toggle bench, which is not built yet.
+The first drawn cell (51 sites, 24.48 um) lost much of the schematic's speed. Its extracted
+netlist (Magic, 34.8 fF of wiring in all) reached 950 MHz at tt and 500 MHz at ss on the toggle
+bench (Benches, Toggle rate), under the 1000 MHz row. n1 and n2 carried 8.7 and 8.2 fF of wiring on
+Metal3 trunks that crossed most of the cell.
 
-| Corner | Bisected (MHz) | Grid (MHz) | Rise (ps) | Fall (ps) | Skew (ps) | Duty error (points) | Shortest pulse (ps) |
-|---|---|---|---|---|---|---|---|
-| tt | 928 | 900 | 786 | 743 | 43 | 4.5 | 506 |
-| ss | 496 | 450 | 1327 | 1307 | 20 | 2.7 | 897 |
+The layout was then reworked in steps, each extracted and swept. These sweeps used a quick
+bench of the same kind as the toggle bench, with 5 cycles to settle and 5 judged, a 50 MHz grid
+from 600 MHz at tt and 300 MHz at ss, and a thousandth of the period as the step. Its figures
+compare the variants with each other, and the toggle bench's figures of the first and the last
+variant follow below. Delays are at the rate, A at VDD/2 to X at VDDH/2, in ps.
 
-After extraction the cell misses the 1000 MHz row at tt and keeps the 400 MHz row at ss. The
-shortest pulse at tt (506 ps) is also just above the 500 ps phase of the chain at 1 GHz CLK.
-The wiring adds most on n1 and n2, whose Metal3 trunks cross most of the cell, so shorter
-trunks and smaller gate loads on those two nodes are the first things to try.
+| Variant | Width (sites) | n1 / n2 / cell wiring (fF) | tt (MHz): rise / fall | ss (MHz): rise / fall | First tt failure |
+|---|---|---|---|---|---|
+| v0, first drawn cell | 24.48 um (51) | 8.70 / 8.23 / 34.77 | 900: 786 / 743 | 500: 1276 / 1270 | 950, X never below 10% |
+| v1, core in the middle, 0.30 um between devices | 24.48 um (51) | 5.41 / 4.76 / 27.97 | 1100: 703 / 687 | 550: 1195 / 1167 | 1150, duty 58.1% |
+| v2, v1 with 0.21 um between devices | 23.52 um (49) | 5.53 / 5.00 / 28.08 | 1050: 720 / 696 | 600: 1162 / 1186 | 1100, X never below 10% |
+| v3, VDDH tie above the last column | 23.04 um (48) | 5.54 / 5.02 / 27.84 | 1050: 720 / 696 | 600: 1162 / 1187 | 1100, X never below 10% |
+| v4, keepers on the VDDH straps of M9 and M7 | 22.56 um (47) | 5.50 / 5.17 / 27.99 | 1000: 744 / 716 | 550: 1213 / 1219 | 1050, X never below 10% |
+| v5, VDDH of a column through a Metal3 jumper | 22.56 um (47) | 6.13 / 5.22 / 28.63 | 750: 751 / 687 | 550: 1216 / 1193 | 800, duty 44.9% |
+| v6, M9's gate poly as the n1 riser, X on track 2 | 22.56 um (47) | 6.37 / 5.34 / 30.92 | 600: 801 / 721 | 550: 1289 / 1272 | 650, duty 44.8% |
+| v7, risers over VDDH bridges, M21 on the stripe of M13 | 22.56 um (47) | 5.13 / 5.18 / 27.71 | 1000: 737 / 713 | 550: 1203 / 1216 | 1050, X never below 10% |
+| v8, n1i and n2i above the rail, M8 and M10 flipped | 22.56 um (47) | 5.21 / 5.04 / 26.95 | 750: 729 / 665 | 550: 1194 / 1173 | 800, duty 44.9% |
+| v9, M9 contacted on both fingers | 22.56 um (47) | 4.85 / 4.96 / 26.71 | 800: 722 / 661 | 600: 1471 / 1091 | 850, duty 44.99% |
+| v10, core mirrored, n1 side on the left | 22.56 um (47) | 4.92 / 4.82 / 26.25 | 1100: 696 / 692 | 600: 1149 / 1177 | 1150, duty 58.5% |
+| v11, thin inverters stacked in one column | 21.60 um (45) | 4.92 / 4.82 / 26.33 | 1100: 697 / 694 | 600: 1143 / 1168 | 1150, duty 58.6% |
+| v12, M7 contacted like M9 | 21.60 um (45) | 4.92 / 4.64 / 26.24 | 1100: 697 / 692 | 550: 1177 / 1163 | 1150, duty 58.7% |
+| v13, straight output jogs | 21.60 um (45) | 4.88 / 4.82 / 26.19 | 1100: 691 / 688 | 550: 1169 / 1161 | 1150, duty 58.5% |
+| v14, lower trunks on track 7 | 21.60 um (45) | 4.85 / 4.79 / 26.13 | 1100: 690 / 686 | 600: 1130 / 1156 | 1150, duty 58.5% |
+| drawn, v14 with the VDDH tie on the strap of the last column | 21.60 um (45) | 4.85 / 4.79 / 26.11 | 1100: 690 / 686 | 600: 1131 / 1157 | 1150, duty 58.5% |
+
+Three things mattered. Wiring on n1 and n2 sets the speed, and it fell by 44% once the
+cross-coupled core sat in the middle with one short Metal3 trunk below the VDD rail and one
+above the PMOS for each node. Long Metal3 runs on neighbouring tracks couple about 0.2 fF per um
+against 0.06 fF two tracks apart, which is why v4, v5, v6 and v8 lost speed although they
+moved little wiring. And the balance of the edges decides the rate as much as the load does.
+Less wiring on n2 or n2i speeds the falling path more than the rising one, so v8 and v9 failed
+on duty at 800 and 850 MHz, while less on n1 or abb helps. Mirroring the core so that abb, the
+rising path's drive, is the short one of the two (v10) recovered the duty. No device size
+changed. A smaller output NMOS M21 (0.6 um instead of 0.7 um, tried on an edited netlist only)
+gave more duty margin but lost 50 MHz at tt.
+
+The toggle bench gives these figures for the first and the drawn cell. The drawn cell's runs
+are those of the signoff run that accompanies this note's commit.
+
+| Corner | First cell (MHz) | Drawn cell (MHz) | Rise / fall (ps) | Skew (ps) | Duty error (points) | Shortest pulse (ps) |
+|---|---|---|---|---|---|---|
+| tt | 950 | 1100 | 689 / 684 | 4 | 0.5 | 432 |
+| ss | 500 | 600 | 1136 / 1157 | -21 | 1.7 | 750 |
+| tt, VDDH 3.6 V | 950 | 1100 | 647 / 654 | -7 | 0.8 | 432 |
+| ss, VDDH 3.6 V | 500 | 600 | 1008 / 1074 | -66 | 4.0 | 750 |
+
+The duty error is printed at the rate, but it is largest lower down. At tt it rises to 4.25
+points at 850 MHz and falls to 0.5 at 1100 MHz, and at ss with VDDH = 3.6 V it is 4.0 points
+at the rate itself. Both are within the 5-point row with less than a point to spare. The
+shortest pulse at tt (432 ps) is below the 500 ps phase of the chain at 1 GHz CLK, and at ss
+(750 ps) below the 1250 ps phase at 400 MHz.
 
 ### Timing and power
 
-The Liberty tables come from the extracted netlist (doc/characterisation.md). In the Liberty
-files of commit b313e58, at an input slew of 0.3294 ns and 64.8 fF on X, the tt corner gives
-1227 ps rising and 1184 ps falling, four times sg13g2_buf_1 at the same point, and each edge of
-X costs about 0.53 pJ, almost all of it from VDDH. A sees 3.1 fF. The leakage is about 114 pW at tt, nearly all of it from the two thin
-inverters on VDD, which are the same size and so leak alike in either state.
+The Liberty tables come from the extracted netlist (Characterisation, What is measured). At an
+input slew of 0.3294 ns and 64.8 fF on X, the drawn cell gives 1109 ps rising and 1081 ps falling at tt
+(1227 and 1184 ps before the rework), three and a half times sg13g2_buf_1 at the same point. Each
+edge of X costs about 0.44 pJ, almost all of it from VDDH (425 of 447 fJ on a rise). A sees
+3.1 fF. The leakage is about 114 pW at tt, nearly all of it from the two thin inverters on VDD,
+which are the same size and so leak alike in either state.
+
+### Terminal voltages
+
+The soa bench at VDDH = 3.6 V finds the highest thick-oxide voltage while the cell toggles, not
+at power-up: 3.90 V (1.083 of VDDH) at tt and 3.84 V (1.068) at ss, between the gate of M17 (n2)
+and its drain (n2i). n2 undershoots to -0.29 V as M6 pulls it down, while n2i has not yet left
+3.60 V. The first cell read 1.072 at tt, and the shorter wiring of the drawn cell makes these
+edges faster. The row allows 1.1, so the margin is under 2%. Power-up with VDD first stays within
+3.60 V, and with VDDH first within 3.72 V at tt, where n1d dips to -0.12 V while VDD ramps. The
+thin devices see at most 1.23 V.
 
 ### Layout
 
-The cell is 24.48 um wide (51 sites) and 7.56 um high. The thin inverters sit at the left in
-the 1.2 V NWell, which reaches 0.24 um past the side edge as the kit's cells do, so that the VDD
-tie under the middle rail can run to the edge. The VDDH island starts exactly NW.b1 (1.80 um)
-to its right and holds every thick PMOS above the VDD rail, which crosses it on Metal1 with no
-contact. The thick NMOS sit in the lower half. Each delay inverter has its NMOS and PMOS in one
-column, so that one poly stripe and one contact serve both gates, and the keepers lie above the
-short inverter PMOS. Nets between columns run on Metal2 stubs and Metal3 trunks, and the inverter
-PMOS under the keepers take VDDH from a Metal3 trunk so that nothing climbs past a keeper. VDDH
-reaches the Metal4 pin bar through a stack of two vias per level at the left end of the island.
+![duq_lsup_1](pictures/duq_lsup_1.png)
 
-The island is tied to VDDH by an n+ strip at its left end, which keeps every P+ Activ within
-LU.a (20 um) of it. The substrate and VDD ties are drawn as the kit's cells draw them: a p+
-strip under each VSS rail and an n+ strip under the VDD rail, with contacts on the kit's 0.48 um
-pitch. The kit's ntap1 PCell was not used for the island, because it draws nBuLay, which brings
-the NBL rules (2.2 um to a 1.2 V NWell) into the cell.
+The cell is 21.60 um wide (45 sites) and 7.56 um high. The two thin inverters stand in one
+column at the left, M3 and M4 below the VDD rail and M1 and M2 mirrored above it, in a 1.2 V
+NWell that reaches 0.24 um past the side edge as the kit's cells do. The VDDH island starts
+exactly NW.b1 (1.80 um) to its right and holds every thick PMOS above the VDD rail, which crosses
+it on Metal1 with no contact. The thick NMOS sit in the lower half, 0.21 um apart.
 
-ThickGateOx is drawn per device by the PCells and closed only where two pieces are nearer
-than TGO.e (0.86 um).
+The cross-coupled core is in the middle, with the n1 side left of the n2 side: M8 and M7 over M5,
+then the inverters that n1 and n2 drive, with the keepers above them on the VDDH straps of M7 and
+M9, then M9 and M10 over M6. Each inverter has its NMOS and PMOS in one column on one poly stripe,
+and M21 shares the stripe of M13 because both gates are n1. n1 and n2 each have one short Metal3
+trunk below the VDD rail and one above the island's PMOS, joined by a Metal2 riser that runs over
+the column's VDDH strip, away from the inverter outputs. Long Metal3 runs keep off neighbouring
+tracks where they can.
+
+The island is tied to VDDH by an n+ strip above the last column, joined to that column's VDDH
+strap, which keeps every P+ Activ within LU.a (20 um) of it. The strip lies inside ThickGateOx,
+where NW.e1 asks for 0.62 um of well around it, while the kit's sg13g2_LevelUp keeps its ties out
+of ThickGateOx. Both are clean in the kit's deck, and drawing a hole in ThickGateOx would need a
+helper that duqshift/draw.py does not have. VDDH reaches the Metal4 pin bar through a stack of
+two vias per level. The substrate and VDD ties are drawn as the kit's cells draw them: a p+ strip
+under each VSS rail and an n+ strip under the VDD rail, with contacts on the kit's 0.48 um pitch.
+The kit's ntap1 PCell was not used for the island, because it draws nBuLay, which brings the NBL
+rules (2.2 um to a 1.2 V NWell) into the cell.
+
+ThickGateOx is drawn per device by the PCells and closed only where two pieces are nearer than
+TGO.e (0.86 um). The planted fault lsup_1_lv_on_3v3 draws M22 as a thin PMOS 0.27 um (TGO.b)
+clear of the ThickGateOx drawn before it, so that its copy stays clean in drc and lvs.
 
 ### NW.b1 inside the cell
 
