@@ -7,13 +7,11 @@ from dataclasses import dataclass
 
 import numpy
 
-from duqshift import library
+from duqshift import library, netlist
 from duqshift.characterise import CharacteriseError, run_ngspice
 from duqshift.kit import KitError
 
-THIN = ("sg13_lv_nmos", "sg13_lv_pmos")
-THICK = ("sg13_hv_nmos", "sg13_hv_pmos")
-TERMINALS = ("drain", "gate", "source", "bulk")
+TERMINALS = netlist.ROLES
 SETTINGS = ("DIR", "HEADER", "NETLIST", "CORNER", "PROCESS", "VDD", "TEMP", "VDDH", "RAMP_PS",
             "UNIT_LOAD_FF")
 
@@ -52,7 +50,7 @@ class Device:
 
     @property
     def thick(self):
-        return self.model in THICK
+        return self.model in netlist.THICK
 
 
 @dataclass
@@ -77,34 +75,13 @@ def read_devices(path):
     """The MOS devices of every .subckt in a netlist, by subcircuit name."""
     if not os.path.isfile(path):
         raise SoaError(f"{path}: no such file")
-    lines = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            if line.startswith("+") and lines:
-                lines[-1][1] = lines[-1][1].rstrip() + " " + line[1:]
-            else:
-                lines.append([number, line])
-
-    subcircuits, current = {}, None
-    for number, line in lines:
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if len(words) < 2:
-                raise SoaError(f"{path}:{number}: .subckt without a name")
-            current = subcircuits[words[1]] = Subcircuit(words[1], words[2:], [])
-        elif keyword == ".ends":
-            current = None
-        elif current is not None and keyword[0] in "xm":
-            positional = [word for word in words if "=" not in word]
-            model = positional[-1].lower()
-            if model not in THIN + THICK or len(positional) != 2 + len(TERMINALS):
-                raise SoaError(f"{path}:{number}: cannot read the device '{line.strip()}' "
-                               f"as four nets and a model of {', '.join(THIN + THICK)}")
-            current.devices.append(Device(words[0], model, tuple(positional[1:-1])))
-    return subcircuits
+    try:
+        cells = netlist.read_cells(path)
+    except netlist.NetlistError as error:
+        raise SoaError(str(error)) from None
+    return {name: Subcircuit(name, ports, [Device(device.name, device.model, tuple(device.nets))
+                                           for device in devices if device.model in netlist.MOS])
+            for name, (ports, devices) in cells.items()}
 
 
 # waveforms

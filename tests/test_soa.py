@@ -41,7 +41,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_garbled_device_line_fails():
-    with pytest.raises(soa.SoaError, match=r"soa_garbled.spice:3: cannot read the device"):
+    with pytest.raises(soa.SoaError, match=r"soa_garbled.spice:3: X3 has 3 terminals, not 4"):
         soa.read_devices(case("soa_garbled.spice"))
 
 

@@ -21,8 +21,9 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
 the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The
 3.3 V supply VDDH enters on a Metal4 bar inside the cell, at the same x in every VDDH cell.
-doc/design_notes.md explains the circuits, doc/benches.md our benches and doc/design_review.rst
-the review of the plan.
+The documents in doc/ are Design notes (the circuits and their layouts), Benches (our own
+benches and their results), Characterisation (the method of the Liberty tables and its
+accuracy), CI time and Design review (the review of the plan and the cases found since).
 
 ## Set-up
 
@@ -33,7 +34,7 @@ the review of the plan.
 blocks of the Verilog models) over the committed ones. On the way to the Liberty, `make extract`
 writes the netlist of each cell with `signoff extract`, and `make characterise` runs ngspice on
 it at the specification's CI corners (tt and ss); `JOBS=N` sets the number of ngspice runs at
-once. doc/characterisation.md describes the method and its accuracy.
+once.
 `make wells` is our own check of NW.b1 between the 1.2 V and 3.3 V wells of a cell, which the
 kit's DRC deck does not apply inside a cell whose devices join both supplies. `make hvgate` runs
 the own check that every gate on a net that can reach 3.3 V is thick and every thick device
