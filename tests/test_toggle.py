@@ -310,3 +310,39 @@ def test_buffer_rate_against_a_second_simulation(tmp_path):
     assert min(tops) < 0.9 * corner.vdd or max(skews, default=100) > 5.0
     # sg13g2_buf_1 is about 6 GHz before extraction
     assert 3000 <= fmax <= 9000
+
+    # the shortest pulse, alone after the same settling cycles, and one step shorter
+    waves, widths = bench.run_pulses(fmax)
+    shortest = toggle.shortest_pulse(*waves, bench.vin, bench.vout, widths)
+    kept = single_pulse(tmp_path, corner, fmax, shortest)
+    lost = single_pulse(tmp_path, corner, fmax, shortest - toggle.PULSE_STEP / (fmax * 1e6))
+    assert kept["top"] >= 0.9 * corner.vdd and kept["bottom"] <= 0.1 * corner.vdd
+    assert lost["top"] < 0.9 * corner.vdd or lost["bottom"] > 0.1 * corner.vdd
+
+
+def single_pulse(tmp_path, corner, mhz, width):
+    """Peak of X during one pulse of A and its lowest value after the peak, at a fine step."""
+    period = 1e-6 / mhz
+    points = ["0 0"]
+    for cycle in range(toggle.SETTLE_CYCLES):
+        start = period / 2 + cycle * period
+        points += [f"{start:.6g} 0", f"{start + RAMP:.6g} {corner.vdd:g}",
+                   f"{start + period / 2:.6g} {corner.vdd:g}",
+                   f"{start + period / 2 + RAMP:.6g} 0"]
+    start = period / 2 + toggle.SETTLE_CYCLES * period
+    points += [f"{start:.6g} 0", f"{start + RAMP:.6g} {corner.vdd:g}",
+               f"{start + width:.6g} {corner.vdd:g}", f"{start + width + RAMP:.6g} 0"]
+    stop = start + width + period
+    name = f"single_{width * 1e12:.0f}"
+    lines = [f"* buf_1, one {width * 1e12:.1f} ps pulse",
+             f".include {header(tmp_path / 'h.spice', corner)}", f".include {BUFFER}",
+             f"vvdd VDD 0 {corner.vdd:g}", "vvss VSS 0 0", f"va A 0 pwl({' '.join(points)})",
+             f"cload X 0 {corner.params['unit_load_ff']:g}f", "xdut X A VDD VSS sg13g2_buf_1",
+             ".control", f"tran {period / 1000:.6g} {stop:.6g} 0 {period / 1000:.6g}",
+             f"meas tran top max v(x) from={start:.6g} to={stop:.6g}",
+             f"meas tran bottom min v(x) from={start + width + RAMP:.6g} to={stop:.6g}",
+             "quit", ".endc", ".end"]
+    characterise.run_ngspice("\n".join(lines) + "\n", str(tmp_path), name)
+    log = (tmp_path / f"{name}.log").read_text()
+    return {key: float(value) for key, value in
+            re.findall(r"^(top|bottom)\s+=\s+(\S+)", log, re.M)}

@@ -65,8 +65,10 @@ The delays agreed within 2.3 ps (0.3%) and the duty errors within 0.09 points.
 Second simulation. tests/test_toggle.py runs the bench on sg13g2_buf_1 at tt and repeats the
 rate and the next grid point in a separate deck at ten times finer steps, judged by ngspice's
 own measures. The delays agree within 2%, X reaches 90% in every judged cycle at the rate, and
-the next grid point fails there too. The synthetic waveforms of the same file hold the swing,
-duty and grid rules to their limits.
+the next grid point fails there too. The same test repeats the shortest pulse (91 ps at 5500
+MHz) as a single pulse after the 8 cycles, at a thousandth of the period. X peaks at 92.1% of
+VDD, and for a pulse one step shorter (86 ps) at 89.4%. The synthetic waveforms of the same file
+hold the swing, duty and grid rules to their limits.
 
 ### Results
 
