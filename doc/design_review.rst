@@ -183,8 +183,9 @@ The numbers are the review's own.
      - high
      - Each run's largest step is a 40th of its period and its length 14.5 periods, four
        grid points share one ngspice process, and the scan stops at its first failing point.
-     - The CI time notes: the toggle benches of duq_lsup_1 and the three kit buffers took 73 s
-       on 2 cores, and the projection for six shifters and three buffers is under 5 minutes.
+     - The CI time notes (Benches): the toggle benches of duq_lsup_1 and the three kit
+       buffers, with soa and hvgate, took 90 s alone on 2 cores, and the toggle benches of six
+       shifters and three buffers project to about 4.4 minutes.
 
 Found during the work on duq_lsup_1
 -----------------------------------
@@ -239,3 +240,22 @@ Found during the work on duq_lsup_1
      - The behavioural stand-in in tests/test_characterise.py, whose 10.9 nW of leakage must
        come off each window exactly, and signoff's arcs check (energy within a factor of
        1.35). No case plants a slowly settling node.
+   * - 6
+     - The toggle bench prints the duty error at the rate, where duq_lsup_1 shows 0.5 points at
+       tt (1100 MHz), while the same run reaches 4.25 points at 850 MHz against the 5-point row.
+     - low
+     - None in the figure, which the specification defines at the rate. Every grid point below
+       the rate must meet the duty row, so a worse point stops the rate there, and the bench
+       writes each point's duty error to grid.txt in its run folder.
+     - tests/test_toggle.py (a duty error just past the limit fails its point, and a failing
+       point below a pass sets the rate). The worst points are named in the design notes
+       (duq_lsup_1, Speed after extraction).
+   * - 7
+     - The shorter wiring of the reworked duq_lsup_1 makes its edges faster, and the highest
+       thick-oxide voltage at VDDH = 3.6 V rose from 1.072 to 1.083 of VDDH at tt (n2 undershoots
+       to -0.29 V while n2i is still at 3.60 V), against the 1.1 row.
+     - medium
+     - None yet. The row is met with less than 2% to spare, and a later rework of the cell must
+       keep it.
+     - The rows lsup_1_soa_hv at tt and ss in signoff run; the soa bench names the device and
+       the moment in soa_report.txt.

@@ -51,16 +51,17 @@ the rate (26 ps at 950 MHz).
 
 Near its rate, duq_lsup_1 takes several cycles to reach a periodic state, because its delayed
 nodes n1d and n2d start from DC. The rising delays of each cycle at 950 MHz and tt on the
-extracted netlist of the first drawn cell (Design notes, Speed after extraction) were 917 ps, lost, 880, 598, 466, 852, 754, 778, 771, 774, 773 and 773 ps, and
+extracted netlist of the first drawn cell (Design notes, Speed after extraction), in a run of
+the bench with a hundredth of the period as its step, were 917 ps, lost, 880, 598, 466, 852, 754, 778, 771, 774, 773 and 773 ps, and
 at 900 MHz the cell settled from the third cycle on. A run judged from its fourth cycle would
 have judged delays of 598 and 466 ps against a settled 773 ps, so 8 cycles are let pass.
 
 ### Checks of the method
 
-Time step. The same runs of the first drawn duq_lsup_1 at 850, 900 and 950 MHz (tt) and of
-sg13g2_buf_1 at
-5000 and 5500 MHz were repeated with a thousandth of the period as the largest step.
-The delays agreed within 2.3 ps (0.3%) and the duty errors within 0.09 points.
+Time step. The runs of the first drawn duq_lsup_1 at 850, 900 and 950 MHz (tt) and of
+sg13g2_buf_1 at 5000 and 5500 MHz, at a 40th of the period, were repeated with a thousandth of
+the period as the largest step. The delays agreed within 2.3 ps (0.3%) and the duty errors
+within 0.09 points.
 
 Second simulation. tests/test_toggle.py runs the bench on sg13g2_buf_1 at tt and repeats the
 rate and the next grid point in a separate deck at ten times finer steps, judged by ngspice's
@@ -72,8 +73,8 @@ hold the swing, duty and grid rules to their limits.
 
 ### Results
 
-duq_lsup_1 and the kit buffers in the signoff run that accompanies this note's commit, on their
-extracted netlists. The buffers run at VDD, the shifter from VDD to VDDH. Delays are in ps.
+duq_lsup_1 and the kit buffers in the CI run of commit f58c3fa (CI time), on their extracted
+netlists. The buffers run at VDD, the shifter from VDD to VDDH. Delays are in ps.
 
 | Cell | Corner | Rate (MHz) | Rise / fall | Skew | Duty error (points) | Shortest pulse (ps) |
 |---|---|---|---|---|---|---|

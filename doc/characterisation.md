@@ -79,20 +79,23 @@ characterisation of its own netlists, so 1 to 3% is the agreement to expect.
 
 ## duq_lsup_1 beside sg13g2_buf_1
 
-At the middle of the table (input slew 0.3294 ns, load 0.0648 pF), from the Liberty files that
-`make update` wrote for commit b313e58. The buffer's figures are the kit's Liberty at the same
-point. The specify delays of verilog/duq_lsup_1.v are the tt entries of this point.
+At the middle of the table (input slew 0.3294 ns, load 0.0648 pF), from the Liberty files of
+commit 15214dd, the first after the layout of duq_lsup_1 was reworked (Design notes, Speed after
+extraction). The buffer's figures are the kit's Liberty at the same point. The specify delays of
+verilog/duq_lsup_1.v are the tt entries of this point.
 
 | Figure | duq_lsup_1 tt | sg13g2_buf_1 tt | duq_lsup_1 ss | sg13g2_buf_1 ss |
 |---|---|---|---|---|
-| delay, rise / fall (ps) | 1226.5 / 1184.2 | 317.8 / 287.2 | 2026.2 / 1978.2 | 475.8 / 439.0 |
-| transition, rise / fall (ps) | 443.3 / 509.1 | 271.8 / 205.6 | 697.6 / 804.6 | 418.5 / 337.5 |
-| input capacitance (fF) | 3.13 | 2.26 | 3.01 | 2.12 |
-| leakage, A low / high (pW) | 113.9 / 113.3 | 114.0 / 106.6 | 1012 / 917 | 569.0 / 494.5 |
-| internal energy, rise / fall (fJ) | 523.4 / 555.3 | 5.9 / 6.1 | 429.0 / 466.1 | 4.7 / 4.6 |
-| area (um2) | 185.07 | 7.26 | | |
+| delay, rise / fall (ps) | 1109.3 / 1080.7 | 317.8 / 287.2 | 1809.3 / 1774.0 | 475.8 / 439.0 |
+| transition, rise / fall (ps) | 444.4 / 509.6 | 271.8 / 205.6 | 700.8 / 801.6 | 418.5 / 337.5 |
+| input capacitance (fF) | 3.11 | 2.26 | 3.00 | 2.12 |
+| leakage, A low / high (pW) | 113.9 / 113.3 | 114.0 / 106.6 | 1011 / 916 | 569.0 / 494.5 |
+| internal energy, rise / fall (fJ) | 446.5 / 442.4 | 5.9 / 6.1 | 363.2 / 369.0 | 4.7 / 4.6 |
+| area (um2) | 163.30 | 7.26 | | |
 
-The shifter's energy is almost all drawn from VDDH (499.5 of 523.4 fJ on a rising X at tt). Its
+The shifter's energy is almost all drawn from VDDH (424.9 of 446.5 fJ on a rising X at tt). Its
 internal nodes swing 3.3 V across thick gates of 0.5 and 0.6 um length, and each pull-down has to
-overcome a pulsed pull-up, so an edge costs about 90 times the buffer's. Its delay is four times
-the buffer's, which is what the 1.2 V drive of a thick NMOS allows.
+overcome a pulsed pull-up, so an edge costs about 75 times the buffer's. Its delay is three and a
+half times the buffer's, which is what the 1.2 V drive of a thick NMOS allows. The first drawn
+cell (Liberty of commit b313e58) was slower and costlier, with 1226.5 / 1184.2 ps and 523.4 /
+555.3 fJ at tt.

@@ -156,8 +156,9 @@ rising path's drive, is the short one of the two (v10) recovered the duty. No de
 changed. A smaller output NMOS M21 (0.6 um instead of 0.7 um, tried on an edited netlist only)
 gave more duty margin but lost 50 MHz at tt.
 
-The toggle bench gives these figures for the first and the drawn cell. The drawn cell's runs
-are those of the signoff run that accompanies this note's commit.
+The toggle bench gives these figures for the first and the drawn cell. The first cell's rates
+come from the CI run of commit ff67d19, and the drawn cell's figures from the CI run of
+commit f58c3fa.
 
 | Corner | First cell (MHz) | Drawn cell (MHz) | Rise / fall (ps) | Skew (ps) | Duty error (points) | Shortest pulse (ps) |
 |---|---|---|---|---|---|---|
