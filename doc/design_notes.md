@@ -167,6 +167,12 @@ commit f58c3fa.
 | tt, VDDH 3.6 V | 950 | 1100 | 647 / 654 | -7 | 0.8 | 432 |
 | ss, VDDH 3.6 V | 500 | 600 | 1008 / 1074 | -66 | 4.0 | 750 |
 
+The specification's corners leave out the plan's hardest case, slow NMOS and fast PMOS with
+1.08 V against VDDH = 3.6 V. The bench's code was run there outside signoff, on the extracted
+netlist of commit f58c3fa with the kit's sf models. It gave 1000 MHz at -40 C (641 / 665 ps,
+duty error 2.4 points, shortest pulse 500 ps) and 600 MHz at 125 C (924 / 982 ps, 3.5 points,
+625 ps).
+
 The duty error is printed at the rate, but it is largest lower down. At tt it rises to 4.25
 points at 850 MHz and falls to 0.5 at 1100 MHz, and at ss with VDDH = 3.6 V it is 4.0 points
 at the rate itself. Both are within the 5-point row with less than a point to spare. The
