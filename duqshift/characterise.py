@@ -302,10 +302,13 @@ def leakage_job(cell, corner, netlist, ports, folder):
             _require(values, [key], path, state)
             # a supply that delivers current shows a negative current in ngspice
             power[supply] = -values[key] * corner.supply(supply) * 1e12
-        # gate leakage that a driver feeds into an input high is counted on the input's level
+        # gate leakage that a driver feeds into an input high is counted on the input's level;
+        # the input of a shifter down is fed from a supply that the cell does not have
         for name, level in state.items():
             key = f"i(vin_{name.lower()})"
             _require(values, [key], path, state)
+            if cell.pins[name].level not in power:
+                continue
             volts = corner.supply(cell.pins[name].level) * level
             power[cell.pins[name].level] += -values[key] * volts * 1e12
         found.append({"state": state, "power_pw": power})

@@ -85,9 +85,11 @@ def limits(result):
 
 
 def related_supplies(cell, pin):
-    """The power and ground pins of a signal pin's own level."""
+    """The power and ground pins of a signal pin's own level. The input of a shifter down may
+    name a level that the cell has no pin for; OpenSTA takes its voltage from voltage_map."""
     level = cell.pins[pin].level
-    if level not in cell.supplies:
+    outside = cell.shifter == "HL" and cell.pins[pin].direction == "input"
+    if level not in cell.supplies and not outside:
         raise LibertyError(f"{cell.name}/{pin} is at the {level} level, which the cell lacks")
     grounds = [name for name in cell.supplies if name in library.GROUNDS]
     if len(grounds) != 1:
@@ -107,10 +109,17 @@ def cell_group(cell, result, area, corner):
     slews, loads = result["slews_ns"], result["loads_pf"]
     attributes = [Attribute("area", round(area, 4))]
     if cell.shifter:
+        levels = [{cell.pins[name].level for name in pins}
+                  for pins in (cell.inputs(), cell.outputs())]
+        if any(len(level) != 1 for level in levels):
+            raise LibertyError(f"{cell.name}: a shifter's inputs and outputs must each have one "
+                               f"level")
         attributes += [Attribute("is_level_shifter", "true"),
                        Attribute("level_shifter_type", cell.shifter),
-                       Attribute("input_voltage_range", list(library.VDD_RANGE)),
-                       Attribute("output_voltage_range", list(library.VDDH_RANGE))]
+                       Attribute("input_voltage_range", list(library.RANGES[levels[0].pop()])),
+                       Attribute("output_voltage_range", list(library.RANGES[levels[1].pop()]))]
+    if cell.isolation:
+        attributes.append(Attribute("is_isolation_cell", "true"))
     states = result["leakage"]
     total = sum(sum(state["power_pw"].values()) for state in states) / len(states)
     attributes.append(Attribute("cell_leakage_power", _number(total)))
@@ -138,6 +147,12 @@ def cell_group(cell, result, area, corner):
                Attribute("related_ground_pin", ground)]
         if cell.shifter:
             pin.append(Attribute("level_shifter_data_pin", "true"))
+        if cell.isolation:
+            enable, data = cell.isolation
+            if name not in (enable, data):
+                raise LibertyError(f"{cell.name}/{name} is neither the enable nor the data pin")
+            role = "isolation_cell_enable_pin" if name == enable else "isolation_cell_data_pin"
+            pin.append(Attribute(role, "true"))
         pin += [Attribute("max_transition", _number(transition_limit)),
                 Attribute("capacitance", _number((rise + fall) / 2)),
                 Attribute("rise_capacitance", _number(rise)),

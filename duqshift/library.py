@@ -7,6 +7,7 @@ from dataclasses import dataclass
 # supply ranges of the kit's I/O corners, for the shifters' voltage ranges
 VDD_RANGE = (1.08, 1.32)
 VDDH_RANGE = (3.0, 3.6)
+RANGES = {"VDD": VDD_RANGE, "VDDH": VDDH_RANGE}
 
 GROUNDS = ("VSS",)
 
@@ -29,6 +30,7 @@ class Cell:
     supplies: tuple
     pins: dict
     shifter: str = ""   # LH or HL for a level shifter
+    isolation: tuple = ()  # enable and data pins of an isolation cell
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin.direction == "input"]
@@ -46,6 +48,15 @@ CELLS = {
         name="duq_lsup_1", drive=1, supplies=("VDD", "VDDH", "VSS"),
         pins={"A": Pin("input", "VDD"), "X": Pin("output", "VDDH", "A")},
         shifter="LH"),
+    "duq_lsdn_1": Cell(
+        name="duq_lsdn_1", drive=1, supplies=("VDD", "VSS"),
+        pins={"A": Pin("input", "VDDH"), "X": Pin("output", "VDD", "A")},
+        shifter="HL"),
+    "duq_isolo_1": Cell(
+        name="duq_isolo_1", drive=1, supplies=("VDD", "VSS"),
+        pins={"A": Pin("input", "VDD"), "ISO": Pin("input", "VDD"),
+              "X": Pin("output", "VDD", "A & !ISO")},
+        isolation=("ISO", "A")),
 }
 
 

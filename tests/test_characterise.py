@@ -198,3 +198,20 @@ def test_inverting_arcs_take_each_edge_from_its_own_window(tmp_path, monkeypatch
             tau_ns = ohms * (RC_OWN_PF + result["loads_pf"][2]) * 1e-3
             assert arc[f"cell_{edge}"][0][2] == pytest.approx(tau_ns * math.log(2), rel=0.05)
     assert result["capacitance_pf"]["B"]["rise"] == pytest.approx(INPUT_PF, rel=0.02)
+
+
+def test_shifter_down_takes_its_input_from_vddh(tmp_path, typical):
+    # the input charge is taken at VDDH, and the input's own leakage is the driver's, so the
+    # cell's leakage is VDD's alone
+    result = characterise.characterise("duq_lsdn_1", "tt", case("char_rc_down.spice"),
+                                       str(tmp_path), 2, SPECIFICATION)
+    assert result["capacitance_pf"]["A"]["rise"] == pytest.approx(INPUT_PF, rel=0.02)
+    for state in result["leakage"]:
+        assert list(state["power_pw"]) == ["VDD"]
+        assert state["power_pw"]["VDD"] == pytest.approx(typical.vdd ** 2 / LEAK_OHMS * 1e12,
+                                                         rel=0.01)
+    arc = result["arcs"][0]
+    tau_ns = RISE_OHMS * (RC_OWN_PF + result["loads_pf"][2]) * 1e-3
+    assert arc["cell_rise"][0][2] == pytest.approx(tau_ns * math.log(2), rel=0.05, abs=1.5e-3)
+    assert arc["energy_pj"]["rise"]["VDD"][0][2] == pytest.approx(
+        -result["loads_pf"][2] * typical.vdd ** 2, rel=0.02, abs=1e-4)

@@ -73,6 +73,58 @@ def test_pin_at_a_level_the_cell_lacks_fails():
         liberty.related_supplies(cell, "A")
 
 
+def test_input_of_a_shifter_down_names_its_own_level():
+    cell = library.Cell("duq_case", 1, ("VDD", "VSS"),
+                        {"A": library.Pin("input", "VDDH"), "X": library.Pin("output", "VDD", "A")},
+                        "HL")
+    assert liberty.related_supplies(cell, "A") == ("VDDH", "VSS")
+    with pytest.raises(liberty.LibertyError, match="VDDH level"):
+        liberty.related_supplies(library.Cell("duq_case", 1, ("VDD", "VSS"), {
+            "A": library.Pin("input", "VDD"), "X": library.Pin("output", "VDDH", "A")}, "HL"),
+            "X")
+
+
+def _on_vdd(result, cell, inputs):
+    """The test result moved to a cell with VDD and VSS only and the given inputs."""
+    result = json.loads(json.dumps(result))
+    result["cell"] = cell
+    for state in result["leakage"]:
+        state["power_pw"].pop("VDDH")
+        state["state"] = {name: state["state"]["A"] for name in inputs}
+    for arc in result["arcs"]:
+        for edge in ("rise", "fall"):
+            arc["energy_pj"][edge].pop("VDDH")
+    result["capacitance_pf"] = {name: result["capacitance_pf"]["A"] for name in inputs}
+    return result
+
+
+def test_shifter_down_states_its_input_at_vddh(result, header, typical):
+    moved = _on_vdd(result, "duq_lsdn_1", ["A"])
+    text = liberty.library_text(typical, [moved], {"duq_lsdn_1": 20.0}, header)
+    parsed = corners.read_liberty_text(text)
+    cell = parsed.get_groups("cell")[0]
+    assert cell["level_shifter_type"] == "HL"
+    assert cell["input_voltage_range"] == [3.0, 3.6]
+    assert cell["output_voltage_range"] == [1.08, 1.32]
+    assert sorted(group.args[0] for group in cell.get_groups("pg_pin")) == ["VDD", "VSS"]
+    assert _pin(parsed, "duq_lsdn_1", "A")["related_power_pin"] == "VDDH"
+    assert _pin(parsed, "duq_lsdn_1", "X")["related_power_pin"] == "VDD"
+    maps = {item[0]: item[1] for item in parsed.get_attributes("voltage_map")}
+    assert maps["VDDH"] == 3.3
+
+
+def test_isolation_cell_names_its_enable_and_data_pins(result, header, typical):
+    moved = _on_vdd(result, "duq_isolo_1", ["A", "ISO"])
+    moved["arcs"].append(dict(moved["arcs"][0], related="ISO", sense="negative_unate"))
+    text = liberty.library_text(typical, [moved], {"duq_isolo_1": 10.0}, header)
+    parsed = corners.read_liberty_text(text)
+    cell = parsed.get_groups("cell")[0]
+    assert cell["is_isolation_cell"] == "true" and "is_level_shifter" not in text
+    assert _pin(parsed, "duq_isolo_1", "ISO")["isolation_cell_enable_pin"] == "true"
+    assert _pin(parsed, "duq_isolo_1", "A")["isolation_cell_data_pin"] == "true"
+    assert _pin(parsed, "duq_isolo_1", "A")["related_power_pin"] == "VDD"
+
+
 def test_written_pins_name_their_own_supplies(result, header, typical):
     _, parsed = _written(result, header, typical)
     assert _pin(parsed, "duq_lsup_1", "A")["related_power_pin"] == "VDD"
