@@ -21,8 +21,8 @@ export PYTHONDONTWRITEBYTECODE := 1
 BUILD := build
 TEMPLATE := template/duq_template.json
 
-.PHONY: all views cdl gds lef template extract characterise lib verilog update test unit \
-	wells hvgate signoff clean
+.PHONY: all views cdl gds lef template extract characterise lib verilog schematics update test \
+	unit wells hvgate signoff clean
 
 all: views lib verilog
 
@@ -37,6 +37,7 @@ CHARACTERISED := $(foreach corner,$(CORNERS),$(CELLS:%=$(BUILD)/char/$(corner)/%
 characterise: $(CHARACTERISED)
 lib: $(BUILD)/lib/stamp
 verilog: $(CELLS:%=$(BUILD)/verilog/%.v)
+schematics: $(CELLS:%=$(BUILD)/doc/%.svg)
 
 # template from the kit's LEF, GDS and rule values
 $(BUILD)/template/duq_template.json: template/make_template.py duqshift/kit.py
@@ -45,6 +46,10 @@ $(BUILD)/template/duq_template.json: template/make_template.py duqshift/kit.py
 # CDL from the schematic
 $(BUILD)/cdl/%.cdl: xschem/%.sch duqshift/cdl.py
 	$(PYTHON) -m duqshift.cdl $< -o $@
+
+# printed schematic
+$(BUILD)/doc/%.svg: xschem/%.sch duqshift/schematic.py duqshift/cdl.py
+	$(PYTHON) -m duqshift.schematic $< -o $@
 
 # layout from its script
 $(BUILD)/gds/%.gds: layout/%.py duqshift/draw.py $(TEMPLATE)

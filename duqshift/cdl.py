@@ -8,23 +8,40 @@ import sys
 import tempfile
 
 
-def export(schematic, output, root):
+class XschemError(Exception):
+    pass
+
+
+def run_xschem(options, schematic, work):
+    """xschem in batch on one schematic, with the kit's xschemrc and a HOME of its own in work."""
     kit_rc = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2", "libs.tech", "xschem",
                           "xschemrc")
     if not os.path.isfile(kit_rc):
-        sys.exit(f"cdl: {kit_rc}: no such file (is PDK_ROOT set?)")
-    cell = os.path.splitext(os.path.basename(schematic))[0]
+        raise XschemError(f"{kit_rc}: no such file (is PDK_ROOT set?)")
     environment = dict(os.environ, PDK="ihp-sg13g2")
+    # xschem may exit with no output where HOME has no .xschem folder
+    home = os.path.join(work, "home")
+    os.makedirs(os.path.join(home, ".xschem"), exist_ok=True)
+    environment["HOME"] = home
+    command = ["xschem", "-q", "-x", "--rcfile", kit_rc, *options, os.path.abspath(schematic)]
+    try:
+        return subprocess.run(command, env=environment, capture_output=True, text=True,
+                              timeout=120)
+    except FileNotFoundError:
+        raise XschemError("xschem is not on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise XschemError(f"xschem took over 120 s on {schematic}") from None
+
+
+def export(schematic, output, root):
+    cell = os.path.splitext(os.path.basename(schematic))[0]
     with tempfile.TemporaryDirectory() as work:
-        # xschem may exit with no netlist where HOME has no .xschem folder
-        home = os.path.join(work, "home")
-        os.makedirs(os.path.join(home, ".xschem"))
-        environment["HOME"] = home
-        command = ["xschem", "-n", "-s", "-q", "-x", "--rcfile", kit_rc,
-                   "--tcl", "set lvs_netlist 1; set top_subckt 1; set undo_type memory",
-                   "-o", work, "-N", f"{cell}.cdl", os.path.abspath(schematic)]
-        result = subprocess.run(command, env=environment, capture_output=True, text=True,
-                                timeout=120)
+        options = ["-n", "-s", "--tcl", "set lvs_netlist 1; set top_subckt 1; set undo_type memory",
+                   "-o", work, "-N", f"{cell}.cdl"]
+        try:
+            result = run_xschem(options, schematic, work)
+        except XschemError as error:
+            sys.exit(f"cdl: {error}")
         netlist = os.path.join(work, f"{cell}.cdl")
         if result.returncode != 0 or not os.path.isfile(netlist):
             sys.exit(f"cdl: xschem gave no netlist for {schematic}\n{result.stderr}")

@@ -1,0 +1,3 @@
+* duq_lsup_1, a netlist and not a schematic
+.subckt duq_lsup_1 A X VDD VDDH VSS
+.ends

@@ -40,6 +40,8 @@ kit's DRC deck does not apply inside a cell whose devices join both supplies. `m
 the own check that every gate on a net that can reach 3.3 V is thick and every thick device
 there has its rated length. signoff runs it, the toggle benches (duqshift/toggle.py) and the
 soa bench (duqshift/soa.py) as benches of the specification.
+`make schematics` prints the schematic of each cell with xschem to build/doc/CELL.svg, from which
+doc/pictures/duq_lsup_1_schematic.svg is copied.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
 Debian packages, runs `make test` and prints signoff/pending.
 
