@@ -22,7 +22,7 @@ BUILD := build
 TEMPLATE := template/duq_template.json
 
 .PHONY: all views cdl gds lef template extract characterise lib verilog update test unit \
-	wells hvgate signoff clean
+	wells hvgate signoff abut-flipped clean
 
 all: views lib verilog
 
@@ -104,6 +104,21 @@ wells: gds
 hvgate: $(CELLS:%=$(BUILD)/extracted/%.spice)
 	@counts=$$($(PYTHON) -m duqshift.hvgate $^) || exit 1; echo "$$counts"; \
 	  ! echo "$$counts" | grep -q ' = [1-9]'
+
+# every cell against its copy flipped about the middle rail (FS and S), which signoff's own
+# abutment never lays; signoff/flipped.toml must name each copy
+FLIPPED := $(foreach cell,$(CELLS),$(foreach view,gds cdl lef,$(BUILD)/flipped/$(cell)_fs.$(view)))
+
+$(BUILD)/flipped/%_fs.gds $(BUILD)/flipped/%_fs.cdl: $(BUILD)/gds/%.gds cdl/%.cdl duqshift/flip.py
+	$(PYTHON) -m duqshift.flip $* --gds $< --cdl cdl/$*.cdl --into $(BUILD)/flipped
+
+$(BUILD)/flipped/%_fs.lef: $(BUILD)/flipped/%_fs.gds $(BUILD)/flipped/%_fs.cdl duqshift/lef.py $(TEMPLATE)
+	$(PYTHON) -m duqshift.lef --gds $< --cdl $(BUILD)/flipped/$*_fs.cdl --cell $*_fs -o $@
+
+abut-flipped: gds $(FLIPPED)
+	@for cell in $(CELLS); do grep -q "^name = \"$${cell}_fs\"" signoff/flipped.toml || \
+	  { echo "signoff/flipped.toml has no [[cell]] $${cell}_fs"; exit 1; }; done
+	$(SIGNOFF) run signoff/flipped.toml --only abutment
 
 signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml

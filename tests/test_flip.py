@@ -1,0 +1,162 @@
+import json
+import os
+import subprocess
+import sys
+
+import klayout.db as db
+import pytest
+
+from conftest import ROOT, case, write_gds
+from duqshift import flip, lef
+from test_lef import pins_of
+
+METAL1, VIA1, BOUNDARY = (8, 0), (19, 0), (189, 4)
+
+
+def small_layout(path, name="duq_case", boundary=(0, 0, 1920, 7560)):
+    """A top cell with shapes, a label and a subcell placed twice, once rotated."""
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(name)
+    via = layout.create_cell("via_pair")
+    via.shapes(layout.layer(*VIA1)).insert(db.Box(0, 0, 190, 190))
+    via.shapes(layout.layer(*VIA1)).insert(db.Box(410, 0, 600, 190))
+    if boundary:
+        top.shapes(layout.layer(*BOUNDARY)).insert(db.Box(*boundary))
+    top.shapes(layout.layer(*METAL1)).insert(db.Box(200, 1500, 900, 1800))
+    top.shapes(layout.layer(*METAL1)).insert(db.Box(0, 6380, 1920, 7780))
+    top.shapes(layout.layer(8, 25)).insert(db.Text("A", db.Trans(550, 1650)))
+    top.insert(db.CellInstArray(via.cell_index(), db.Trans(300, 500)))
+    top.insert(db.CellInstArray(via.cell_index(), db.Trans(db.Trans.R90, 1500, 5000)))
+    layout.write(str(path))
+    return str(path)
+
+
+def boxes(path, name, layer):
+    """Boxes of one layer, flattened, while their layout is still open."""
+    layout = db.Layout()
+    layout.read(path)
+    region = db.Region(layout.cell(name).begin_shapes_rec(layout.find_layer(*layer)))
+    return sorted((b.left, b.bottom, b.right, b.top) for b in (p.bbox() for p in region.each()))
+
+
+def test_shapes_land_mirrored_about_the_middle_rail(tmp_path):
+    source = small_layout(tmp_path / "c.gds")
+    output = str(tmp_path / "out" / "c_fs.gds")
+    flip.flip_layout(source, "duq_case", "duq_case_fs", output)
+
+    assert boxes(output, "duq_case_fs", METAL1) == [(0, -220, 1920, 1180), (200, 5760, 900, 6060)]
+    assert boxes(output, "duq_case_fs", BOUNDARY) == [(0, 0, 1920, 7560)]
+    # y -> 7560 - y, through both placements of the subcell
+    assert boxes(output, "duq_case_fs", VIA1) == [
+        (300, 6870, 490, 7060), (710, 6870, 900, 7060),
+        (1310, 1960, 1500, 2150), (1310, 2370, 1500, 2560)]
+    layout = db.Layout()
+    layout.read(output)
+    assert [top.name for top in layout.top_cells()] == ["duq_case_fs"]
+    cell = layout.cell("duq_case_fs")
+    texts = [shape.text for shape in cell.shapes(layout.find_layer(8, 25)).each()]
+    assert [(text.string, text.x, text.y) for text in texts] == [("A", 550, 5910)]
+
+
+def test_flip_keeps_the_boundary_when_it_is_off_the_origin(tmp_path):
+    source = small_layout(tmp_path / "c.gds", boundary=(0, 100, 1920, 7660))
+    output = str(tmp_path / "c_fs.gds")
+    flip.flip_layout(source, "duq_case", "duq_case_fs", output)
+    assert boxes(output, "duq_case_fs", BOUNDARY) == [(0, 100, 1920, 7660)]
+    assert (200, 5960, 900, 6260) in boxes(output, "duq_case_fs", METAL1)
+
+
+def test_middle_off_the_grid_fails(tmp_path):
+    source = small_layout(tmp_path / "c.gds", boundary=(0, 0, 1920, 7561))
+    with pytest.raises(flip.FlipError, match="off the grid"):
+        flip.flip_layout(source, "duq_case", "duq_case_fs", str(tmp_path / "c_fs.gds"))
+
+
+def test_missing_boundary_fails(tmp_path):
+    source = small_layout(tmp_path / "c.gds", boundary=None)
+    with pytest.raises(flip.FlipError, match="no prBoundary"):
+        flip.flip_layout(source, "duq_case", "duq_case_fs", str(tmp_path / "c_fs.gds"))
+
+
+def test_missing_gds_fails(tmp_path):
+    with pytest.raises(flip.FlipError, match="none.gds: no such file"):
+        flip.flip_layout(str(tmp_path / "none.gds"), "duq_case", "duq_case_fs",
+                         str(tmp_path / "c_fs.gds"))
+
+
+def test_garbled_gds_fails(tmp_path):
+    garbled = tmp_path / "c.gds"
+    garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 8)
+    with pytest.raises(flip.FlipError, match="c.gds"):
+        flip.flip_layout(str(garbled), "duq_case", "duq_case_fs", str(tmp_path / "c_fs.gds"))
+    assert not (tmp_path / "c_fs.gds").exists()
+
+
+def test_missing_cell_fails(tmp_path):
+    source = small_layout(tmp_path / "c.gds", name="duq_other")
+    with pytest.raises(flip.FlipError, match="no cell duq_case"):
+        flip.flip_layout(source, "duq_case", "duq_case_fs", str(tmp_path / "c_fs.gds"))
+
+
+def test_taken_name_fails(tmp_path):
+    source = small_layout(tmp_path / "c.gds")
+    with pytest.raises(flip.FlipError, match="already holds"):
+        flip.flip_layout(source, "duq_case", "via_pair", str(tmp_path / "c_fs.gds"))
+
+
+def test_subcircuit_is_renamed(tmp_path):
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text("* header\n.subckt duq_case A X VSS\nM1 X A VSS VSS sg13_lv_nmos\n"
+                   ".ends duq_case\n.subckt duq_case2 A VSS\n.ends\n")
+    output = tmp_path / "c_fs.cdl"
+    flip.rename_subcircuit(str(cdl), "duq_case", "duq_case_fs", str(output))
+    lines = output.read_text().splitlines()
+    assert lines[0].startswith("* Generated by duqshift/flip.py")
+    assert lines[1:] == ["* header", ".subckt duq_case_fs A X VSS",
+                         "M1 X A VSS VSS sg13_lv_nmos", ".ends duq_case_fs",
+                         ".subckt duq_case2 A VSS", ".ends"]
+
+
+def test_missing_cdl_fails(tmp_path):
+    with pytest.raises(flip.FlipError, match="no such file"):
+        flip.rename_subcircuit(str(tmp_path / "none.cdl"), "duq_case", "duq_case_fs",
+                               str(tmp_path / "c_fs.cdl"))
+
+
+def test_cdl_without_the_subcircuit_fails(tmp_path):
+    cdl = tmp_path / "c.cdl"
+    cdl.write_text(".subckt duq_case2 A VSS\n.ends\n")
+    with pytest.raises(flip.FlipError, match="no single .subckt duq_case"):
+        flip.rename_subcircuit(str(cdl), "duq_case", "duq_case_fs", str(tmp_path / "c_fs.cdl"))
+
+
+def test_lef_of_the_copy_has_its_pins_mirrored(tmp_path):
+    with open(case("lef_cell.json")) as handle:
+        cell = json.load(handle)
+    source = write_gds(tmp_path / "c.gds", cell["layers"], cell["cells"])
+    flip.flip_layout(source, "duq_case", "duq_case_fs", str(tmp_path / "c_fs.gds"))
+    flip.rename_subcircuit(case("lef_cell.cdl"), "duq_case", "duq_case_fs",
+                           str(tmp_path / "c_fs.cdl"))
+    lines = lef.abstract(str(tmp_path / "c_fs.gds"), str(tmp_path / "c_fs.cdl"), "duq_case_fs",
+                         "duq_double")
+    pins = pins_of(lines)
+    assert "  SIZE 1.92 BY 7.56 ;" in lines
+    assert "  SITE duq_double ;" in lines
+    assert pins["A"] == [("Metal1", (0.2, 5.76, 0.9, 6.06))]
+    assert pins["X"] == [("Metal1", (1.0, 5.26, 1.7, 5.56))]
+    assert pins["VDD"] == [("Metal1", (0, 3.56, 1.92, 4.0))]
+    assert sorted(pins["VSS"]) == [("Metal1", (0, -0.22, 1.92, 0.22)),
+                                   ("Metal1", (0, 7.34, 1.92, 7.78))]
+    assert sorted(pins["OBS"]) == [("Metal1", (0.3, 4.26, 0.6, 4.56)),
+                                   ("Metal2", (0.3, 3.06, 0.6, 4.66))]
+
+
+def test_command_fails_on_a_missing_layout(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "duqshift.flip", "duq_case",
+                             "--gds", str(tmp_path / "none.gds"), "--cdl", case("lef_cell.cdl"),
+                             "--into", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "none.gds: no such file" in result.stderr
+    assert not os.listdir(tmp_path)
