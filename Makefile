@@ -20,6 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 BUILD := build
 TEMPLATE := template/duq_template.json
+LAYOUT_HELPERS := duqshift/draw.py duqshift/place.py duqshift/route.py duqshift/frame.py
 
 .PHONY: all views cdl gds lef template extract characterise lib verilog update test unit \
 	wells hvgate signoff clean
@@ -47,7 +48,7 @@ $(BUILD)/cdl/%.cdl: xschem/%.sch duqshift/cdl.py
 	$(PYTHON) -m duqshift.cdl $< -o $@
 
 # layout from its script
-$(BUILD)/gds/%.gds: layout/%.py duqshift/draw.py $(TEMPLATE)
+$(BUILD)/gds/%.gds: layout/%.py $(LAYOUT_HELPERS) $(TEMPLATE)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 

@@ -1,4 +1,4 @@
-"""Drawing helpers for duqshift cells: kit layers, PCells, frame, wires, vias and pins.
+"""Drawing primitives for duqshift cells: kit layers, PCells, wires, vias and pins.
 
 Layout scripts run inside `klayout -zz -r`, where the SG13_dev PCell library is loaded.
 """
@@ -35,6 +35,7 @@ LAYERS = {
 }
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
+THICK = ("nmosHV", "pmosHV")
 VIAS = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3"}
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
@@ -49,16 +50,28 @@ def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 4)
 
 
-class Device:
-    """A placed PCell: its source/drain strips and gate stripes in cell coordinates."""
+def center(box):
+    return 0.5 * (box.left + box.right)
 
-    def __init__(self, name, kind, box, strips, gates, thick):
+
+def mid(box):
+    return center(box), box.center().y
+
+
+class Device:
+    """A placed PCell: its source/drain strips and gate stripes in cell coordinates.
+
+    oxide is the bounding box of its own ThickGateOx, None for a thin device.
+    """
+
+    def __init__(self, name, kind, box, strips, gates, thick, oxide=None):
         self.name = name
         self.kind = kind
         self.box = box
         self.strips = strips
         self.gates = gates
         self.thick = thick
+        self.oxide = oxide
 
     @property
     def active(self):
@@ -77,12 +90,21 @@ class Cell:
         self.width = snap(width)
         self.height = self.template["site"]["height"]
         self.layers = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
-        self.library = db.Library.library_by_name("SG13_dev")
-        if self.library is None:
+        self.devices = []
+
+    @property
+    def library(self):
+        # looked up on first use, so that wiring can be drawn and tested without the kit
+        library = db.Library.library_by_name("SG13_dev")
+        if library is None:
             raise RuntimeError("the SG13_dev PCell library is not loaded (run under klayout "
                                "with KLAYOUT_PATH set to the kit's klayout folder)")
-        self.devices = []
-        self.thick_boxes = []
+        return library
+
+    @property
+    def pad_half(self):
+        """Half the side of a contact's Metal1 or poly pad."""
+        return self.rules["Cnt_a"] / 2 + self.rules["Cnt_d"]
 
     # shapes
 
@@ -107,13 +129,15 @@ class Cell:
         self.top.insert(db.DCellInstArray(variant, transform))
         return self.layout.cell(variant), transform
 
-    def measure(self, kind, w, l, ng):
-        """Activ box of a MOS PCell variant at the origin, without placing it."""
+    def measure(self, kind, w, l, ng, layer="Activ"):
+        """Box of one layer of a MOS PCell variant at the origin, without placing it."""
         declaration = self.library.layout().pcell_declaration(kind)
         variant = self.layout.add_pcell_variant(self.library, declaration.id(),
                                                 {"w": f"{w}u", "l": f"{l}u", "ng": ng})
-        activ = db.Region(self.layout.cell(variant).begin_shapes_rec(self.layers["Activ"]))
-        return activ.bbox().to_dtype(self.layout.dbu)
+        shapes = db.Region(self.layout.cell(variant).begin_shapes_rec(self.layers[layer]))
+        if shapes.is_empty():
+            raise RuntimeError(f"{kind} draws no {layer}")
+        return shapes.bbox().to_dtype(self.layout.dbu)
 
     def device(self, name, kind, w, l, ng, x, y):
         """Place a MOS PCell with its active lower left corner at (x, y), gates vertical."""
@@ -128,8 +152,14 @@ class Cell:
         box = activ.to_dtype(self.layout.dbu).transformed(transform)
         if len(strips) != ng + 1 or len(gates) != ng:
             raise RuntimeError(f"{name}: {kind} drew {len(strips)} strips and {len(gates)} gates")
-        thick = kind in ("nmosHV", "pmosHV")
-        device = Device(name, kind, box, strips, gates, thick)
+        thick = kind in THICK
+        oxide = None
+        if thick:
+            region = db.Region(cell.begin_shapes_rec(self.layers["ThickGateOx"]))
+            if region.is_empty():
+                raise RuntimeError(f"{name}: {kind} drew no ThickGateOx")
+            oxide = region.bbox().to_dtype(self.layout.dbu).transformed(transform)
+        device = Device(name, kind, box, strips, gates, thick, oxide)
         self.devices.append(device)
         return device
 
@@ -205,7 +235,7 @@ class Cell:
 
         The fingers are extended from their end on that side to the bar.
         """
-        half = self.rules["Cnt_a"] / 2 + self.rules["Cnt_d"]
+        half = self.pad_half
         above = y > device.box.center().y
         for gate in device.gates:
             if above:
@@ -224,48 +254,6 @@ class Cell:
             strip = device.strips[index]
             self.rect("Metal1", strip.left, min(strip.bottom, y), strip.right, max(strip.top, y))
 
-    def active_contacts(self, x1, x2, y):
-        """A row of contacts along Activ from x1 to x2 at height y, on the tie pitch."""
-        ties = self.template["ties"]
-        half = self.rules["Cnt_a"] / 2
-        pitch = ties["contact_pitch"]
-        x = ties["contact_first"]
-        while x + half <= x2 + 1e-6:
-            if x - half >= x1 - 1e-6:
-                self.rect("Cont", x - half, y - half, x + half, y + half)
-            x += pitch
-
-    # frame
-
-    def frame(self, nwell_lv_right=None, psd_right=None):
-        """Boundary, rails, substrate ties under VSS and the VDD tie in the 1.2 V NWell."""
-        width, height = self.width, self.height
-        rail = self.template["rails"]["width"] / 2
-        ties = self.template["ties"]
-        self.rect("prBoundary", 0, 0, width, height)
-        for line in self.template["rails"]["lines"]:
-            y = line["y"]
-            self.rect("Metal1", 0, y - rail, width, y + rail)
-            self.rect("Metal1.pin", 0, y - rail, width, y + rail)
-            self.label(line["net"], "Metal1", width / 2, y)
-            if line["net"] == "VSS":
-                self.rect("Activ", 0, y - ties["activ_half"], width, y + ties["activ_half"])
-                self.rect("pSD", -ties["psd_past_side"], y - ties["psd_half"],
-                          width + ties["psd_past_side"], y + ties["psd_half"])
-                self.active_contacts(0, width, y)
-        if nwell_lv_right is not None:
-            # the tie runs to the side edge as in the kit's cells, so the well reaches past it
-            bottom = ties["nwell"][0]
-            self.rect("NWell", -self.rules["NW_e"], bottom, nwell_lv_right, height - bottom)
-            y = self.template["rails"]["lines"][1]["y"]
-            end = nwell_lv_right - self.rules["NW_e"]
-            self.rect("Activ", 0, y - ties["ntap_half"], end, y + ties["ntap_half"])
-            self.active_contacts(0, end, y)
-            low, high = ties["pmos_psd"]
-            right = psd_right if psd_right is not None else end
-            self.rect("pSD", -ties["psd_past_side"], low, right, high)
-            self.rect("pSD", -ties["psd_past_side"], height - high, right, height - low)
-
     def label(self, net, layer, x, y):
         text = db.DText(net, db.DTrans(db.DVector(snap(x), snap(y))))
         self.top.shapes(self.layers[f"{layer}.text"]).insert(text)
@@ -281,10 +269,6 @@ class Cell:
         region = db.Region(self.top.begin_shapes_rec(self.layers[layer])).merged()
         closed = region.sized(grow).sized(-grow)
         self.top.shapes(self.layers[layer]).insert(closed - region)
-
-    def merge_thick_oxide(self):
-        """Close gaps under TGO.e between the devices' own ThickGateOx."""
-        self.close_gaps("ThickGateOx", self.rules["TGO_e"])
 
     def write(self, path):
         # The PCells mark their terminals on pin purposes; only our own ports may be pins.

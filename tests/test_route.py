@@ -1,0 +1,127 @@
+from types import SimpleNamespace
+
+import klayout.db as db
+import pytest
+
+from duqshift.draw import Cell
+from duqshift.route import RouteError, Router
+
+
+def boxes(cell, layer):
+    dbu = cell.layout.dbu
+    return sorted((polygon.bbox().to_dtype(dbu) for polygon in cell.region(layer).each()),
+                  key=lambda box: (box.left, box.bottom))
+
+
+def router(devices=None):
+    cell = Cell("wiring", 4.8)
+    return cell, Router(cell, devices)
+
+
+def test_least_stub_from_the_template():
+    cell, route = router()
+    # Mn.d 0.144 um2 on a 0.2 um wire, less the two half-width ends
+    assert route.least == pytest.approx(0.144 / 0.2 - 0.2)
+
+
+def test_short_stub_lengthened_to_least_area():
+    cell, route = router()
+    wire = route.metal2(1.0, 1.0, 1.1)
+    assert wire.bottom == pytest.approx(0.9)
+    assert wire.width() * wire.height() == pytest.approx(0.144)
+
+
+def test_short_stub_lengthened_downwards():
+    cell, route = router()
+    wire = route.metal2(1.0, 1.0, 1.1, up=False)
+    assert wire.top == pytest.approx(1.2)
+    assert wire.width() * wire.height() == pytest.approx(0.144)
+
+
+@pytest.mark.parametrize("length", [0.52, 0.6])
+def test_long_stub_kept(length):
+    cell, route = router()
+    wire = route.metal2(1.0, 1.0, 1.0 + length)
+    assert (wire.bottom, wire.top) == pytest.approx((0.9, 1.1 + length))
+
+
+def test_land_puts_vias_on_terminal_and_track():
+    cell, route = router()
+    assert route.land(1.2, 0.7, 2.94) == 1.2
+    (via1,), (via2,) = boxes(cell, "Via1"), boxes(cell, "Via2")
+    assert (via1.center().x, via1.center().y) == pytest.approx((1.2, 0.7))
+    assert (via2.center().x, via2.center().y) == pytest.approx((1.2, 2.94))
+
+
+@pytest.mark.parametrize("xs", [[3.0, 1.0, 2.0], [1.0, 3.0, 2.0]])
+def test_trunk_spans_every_landing(xs):
+    cell, route = router()
+    trunk = route.trunk(2.94, xs)
+    assert (trunk.left, trunk.right) == pytest.approx((0.9, 3.1))
+
+
+def test_riser_spans_pads_and_tracks():
+    cell, route = router()
+    wire = route.riser(2.0, (3.23, 6.13), (2.94, 5.46))
+    assert (wire.bottom, wire.top) == pytest.approx((2.84, 6.23))
+    assert len(boxes(cell, "Via1")) == 2
+    assert len(boxes(cell, "Via2")) == 2
+
+
+def test_jumper_joins_strip_centres():
+    cell, route = router()
+    wire = route.jumper((db.DBox(3.0, 4.0, 3.16, 6.0), db.DBox(1.0, 4.0, 1.16, 6.0)), 5.0)
+    assert (wire.left, wire.right) == pytest.approx((0.98, 3.18))
+    assert len(boxes(cell, "Via1")) == 2
+
+
+def device(gate_length):
+    gate = db.DBox(2.0, 4.2, 2.0 + gate_length, 5.0)
+    return SimpleNamespace(name="M1", gates=[gate], box=db.DBox(1.5, 4.3, 3.5, 4.9))
+
+
+@pytest.mark.parametrize("edge", [-1, 1])
+def test_gate_pad_flush_with_a_wide_gate(edge):
+    cell, route = router({"M1": device(0.5)})
+    x, y = route.gate_pad("M1", 3.23, edge=edge)
+    assert y == pytest.approx(3.23)
+    assert x == pytest.approx(2.25 + edge * (0.25 - 0.15))
+
+
+@pytest.mark.parametrize("length", [0.13, 0.29])
+def test_gate_pad_refuses_an_edge_on_a_narrow_gate(length):
+    cell, route = router({"M1": device(length)})
+    with pytest.raises(RouteError, match="narrower"):
+        route.gate_pad("M1", 3.23, edge=1)
+    x, y = route.gate_pad("M1", 3.23)
+    assert x == pytest.approx(2.0 + length / 2)
+
+
+def test_vddh_pin_stack():
+    cell, route = router()
+    route.vddh_pin(6.85, 9.0)
+    vias = cell.template["vddh_pin"]["vias"]["1"]
+    for cut in ("Via1", "Via2", "Via3"):
+        assert len(boxes(cell, cut)) == vias
+    (bar,) = boxes(cell, "Metal4.pin")
+    assert (bar.bottom, bar.top) == pytest.approx((0.6, 7.56 - 0.6))
+
+
+def test_vddh_pin_fails_on_unknown_drive():
+    cell, route = router()
+    with pytest.raises(RouteError, match="drive 3"):
+        route.vddh_pin(6.85, 9.0, drive=3)
+
+
+@pytest.mark.parametrize("right", [3.98, 2.0])
+def test_vddh_pin_fails_on_a_strap_left_of_the_bar(right):
+    cell, route = router()
+    with pytest.raises(RouteError, match="left of its pin bar"):
+        route.vddh_pin(6.85, right)
+
+
+def test_straps_fail_on_an_unplaced_device():
+    cell = Cell("wiring", 4.8)
+    placer = SimpleNamespace(strips={"M1": ("VSS", "X")}, placed={})
+    with pytest.raises(RouteError, match="M1"):
+        Router(cell, placer).straps({"VSS": 0.0})

@@ -220,7 +220,7 @@ The island is tied to VDDH by an n+ strip above the last column, joined to that 
 strap, which keeps every P+ Activ within LU.a (20 um) of it. The strip lies inside ThickGateOx,
 where NW.e1 asks for 0.62 um of well around it, while the kit's sg13g2_LevelUp keeps its ties out
 of ThickGateOx. Both are clean in the kit's deck, and drawing a hole in ThickGateOx would need a
-helper that duqshift/draw.py does not have. VDDH reaches the Metal4 pin bar through a stack of
+helper that the layout helpers do not have. VDDH reaches the Metal4 pin bar through a stack of
 two vias per level. The substrate and VDD ties are drawn as the kit's cells draw them: a p+ strip
 under each VSS rail and an n+ strip under the VDD rail, with contacts on the kit's 0.48 um pitch.
 The kit's ntap1 PCell was not used for the island, because it draws nBuLay, which brings the NBL
@@ -229,6 +229,13 @@ rules (2.2 um to a 1.2 V NWell) into the cell.
 ThickGateOx is drawn per device by the PCells and closed only where two pieces are nearer than
 TGO.e (0.86 um). The planted fault lsup_1_lv_on_3v3 draws M22 as a thin PMOS 0.27 um (TGO.b)
 clear of the ThickGateOx drawn before it, so that its copy stays clean in drc and lvs.
+
+The script holds the cell's tables (devices, the nets of their strips, the placement order,
+gate contacts and Metal3 tracks) and its own wiring. The parts that the next cells share are in
+the package: duqshift/place.py has the vertical plan, the tracks and the rows, in which a thin
+device keeps TGO.b from a thick neighbour's ThickGateOx; duqshift/route.py has the stubs,
+trunks, risers, gate contacts, straps and the VDDH pin; duqshift/frame.py has the rails, the
+ties, the 1.2 V NWell, the island and the closing of pSD and ThickGateOx gaps.
 
 ### NW.b1 inside the cell
 
