@@ -20,6 +20,7 @@ export PYTHONDONTWRITEBYTECODE := 1
 
 BUILD := build
 TEMPLATE := template/duq_template.json
+LAYOUT_HELPERS := duqshift/draw.py duqshift/place.py duqshift/route.py duqshift/frame.py
 
 .PHONY: all views cdl gds lef template extract characterise lib verilog schematics update test \
 	unit wells hvgate signoff abut-flipped clean
@@ -52,7 +53,7 @@ $(BUILD)/doc/%.svg: xschem/%.sch duqshift/schematic.py duqshift/cdl.py
 	$(PYTHON) -m duqshift.schematic $< -o $@
 
 # layout from its script
-$(BUILD)/gds/%.gds: layout/%.py duqshift/draw.py $(TEMPLATE)
+$(BUILD)/gds/%.gds: layout/%.py $(LAYOUT_HELPERS) $(TEMPLATE)
 	@mkdir -p $(dir $@)
 	$(KLAYOUT) -zz -rd output=$@ -r $<
 
