@@ -29,6 +29,7 @@ class Cell:
     supplies: tuple
     pins: dict
     shifter: str = ""   # LH or HL for a level shifter
+    isolation: tuple = ()  # enable pin and data pin of an isolation cell
 
     def inputs(self):
         return [name for name, pin in self.pins.items() if pin.direction == "input"]
@@ -46,6 +47,11 @@ CELLS = {
         name="duq_lsup_1", drive=1, supplies=("VDD", "VDDH", "VSS"),
         pins={"A": Pin("input", "VDD"), "X": Pin("output", "VDDH", "A")},
         shifter="LH"),
+    "duq_isolo_1": Cell(
+        name="duq_isolo_1", drive=1, supplies=("VDD", "VSS"),
+        pins={"A": Pin("input", "VDD"), "ISO": Pin("input", "VDD"),
+              "X": Pin("output", "VDD", "A & !ISO")},
+        isolation=("ISO", "A")),
 }
 
 
