@@ -129,7 +129,7 @@ abut-flipped: gds $(FLIPPED)
 signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml
 
-test: views lib verilog unit wells signoff
+test: views lib verilog unit wells abut-flipped signoff
 
 clean:
 	rm -rf $(BUILD)

@@ -47,8 +47,10 @@ class Plan:
         self.rail_low, self.rail_high = row - rail_half, row + rail_half
         self.pad_row = self.rail_low - rule("M1_b") - self.pad_half
 
-        # thick NMOS in the lower row
-        self.nmos_bottom = tie("activ_half") + rule("TGO_b") + rule("TGO_c") + rule("Gat_c")
+        # thick NMOS in the lower row; their ThickGateOx keeps half of TGO.e from the bottom edge,
+        # where a cell flipped about its middle rail may lie below with its own
+        oxide_bottom = max(tie("activ_half") + rule("TGO_b"), rule("TGO_e") / 2)
+        self.nmos_bottom = oxide_bottom + rule("TGO_c") + rule("Gat_c")
         self.nmos_top = self.pad_row - self.pad_half - rule("Gat_b") - rule("Gat_c")
         self.pad_low = self.nmos_bottom - rule("Cnt_e") - rule("Cnt_a") / 2
 

@@ -20,6 +20,9 @@ class Router:
         self.placer = placer
         wire = cell.template["tracks"]["Metal2"]["width"]
         self.least = cell.rules["Mn_d"] / wire - wire
+        # wire ends keep half of Metal2's spacing from the top and bottom edges
+        self.floor = cell.rules["Mn_b"] / 2 + wire / 2
+        self.ceiling = cell.template["site"]["height"] - self.floor
         self.pad_half = cell.pad_half
 
     # vias and wires
@@ -31,12 +34,23 @@ class Router:
         return self.cell.cut("Metal2", x, y, True, False)
 
     def metal2(self, x, y1, y2, up=True):
-        """A vertical Metal2 wire, lengthened at its upper (or lower) end to the least area."""
+        """A vertical Metal2 wire, lengthened at its upper (or lower) end to the least area.
+
+        Its ends keep half of Metal2's spacing from the top and bottom edges, where a neighbour
+        above or below may be flipped and bring its own wire to the same distance.
+        """
         low, high = min(y1, y2), max(y1, y2)
         if up:
             high = max(high, low + self.least)
+            if high > self.ceiling:
+                high, low = self.ceiling, min(low, self.ceiling - self.least)
         else:
             low = min(low, high - self.least)
+            if low < self.floor:
+                low, high = self.floor, max(high, self.floor + self.least)
+        if low < self.floor or high > self.ceiling:
+            raise RouteError(f"Metal2 at x = {x:g} um from {low:g} to {high:g} um comes nearer "
+                             f"than half its spacing to the cell's edge")
         return self.cell.wire("Metal2", x, low, x, high)
 
     def land(self, x, y, track, grow=False, up=None):

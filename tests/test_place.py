@@ -17,9 +17,10 @@ def test_plan_heights_by_hand():
     # VDD rail 3.78 +- 0.22, contact pad 0.08 + 0.07
     assert plan.rail_low == pytest.approx(3.56)
     assert plan.pad_row == pytest.approx(3.56 - 0.18 - 0.15)
-    assert plan.nmos_bottom == pytest.approx(0.15 + 0.27 + 0.34 + 0.18)
+    # ThickGateOx at half of TGO.e (0.43) from the bottom edge, above the tie's 0.15 + 0.27
+    assert plan.nmos_bottom == pytest.approx(0.43 + 0.34 + 0.18)
     assert plan.nmos_top == pytest.approx(3.23 - 0.15 - 0.18 - 0.18)
-    assert plan.pad_low == pytest.approx(0.94 - 0.14 - 0.08)
+    assert plan.pad_low == pytest.approx(0.95 - 0.14 - 0.08)
     assert plan.pmos_bottom == pytest.approx(4.18)
     assert plan.pmos_top == pytest.approx(7.56 - 0.15 - 0.27 - 0.62)
     assert plan.strap == pytest.approx(6.52 + 0.18 + 0.15)

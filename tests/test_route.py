@@ -125,3 +125,20 @@ def test_straps_fail_on_an_unplaced_device():
     placer = SimpleNamespace(strips={"M1": ("VSS", "X")}, placed={})
     with pytest.raises(RouteError, match="M1"):
         Router(cell, placer).straps({"VSS": 0.0})
+
+
+def test_metal2_keeps_half_its_spacing_from_the_bottom_and_top_edges():
+    cell, route = router()
+    height = cell.template["site"]["height"]
+    # Mn.b 0.21 um, so a wire end stays 0.105 um from each edge
+    low = route.metal2(1.0, 0.3, 0.4, up=False)
+    assert low.bottom == pytest.approx(0.105)
+    assert low.width() * low.height() == pytest.approx(0.144)
+    high = route.metal2(2.0, height - 0.4, height - 0.3)
+    assert high.top == pytest.approx(height - 0.105)
+
+
+def test_metal2_past_the_edge_fails():
+    cell, route = router()
+    with pytest.raises(RouteError, match="nearer than half its spacing"):
+        route.metal2(1.0, 0.1, 0.5)

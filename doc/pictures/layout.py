@@ -21,4 +21,6 @@ while not layer.at_end():
     properties.visible = f"{properties.source_layer}/{properties.source_datatype}" in SHOWN
     view.set_layer_properties(layer, properties)
     layer.next()
-view.save_image(png, 1600, 520)
+# 520 pixels high, as wide as the cell's aspect asks
+box = view.active_cellview().layout().top_cell().dbbox()
+view.save_image(png, max(200, int(520 * box.width() / box.height()) + 40), 520)

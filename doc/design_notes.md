@@ -15,6 +15,8 @@ voltage switch (DCVS) with pulsed pull-ups and a split output stage, 22 devices 
 
 ### Operation
 
+![duq_lsup_1 schematic](pictures/duq_lsup_1_schematic.svg)
+
 Two thin inverters on VDD make ab and abb from A. They drive the thick NMOS pull-downs M5 (node
 n1, gate abb) and M6 (node n2, gate ab) directly, so the pull-downs see only VDD of gate drive.
 A thin NMOS behind a thick cascode would give no more current, so there is none.
@@ -226,6 +228,13 @@ under each VSS rail and an n+ strip under the VDD rail, with contacts on the kit
 The kit's ntap1 PCell was not used for the island, because it draws nBuLay, which brings the NBL
 rules (2.2 um to a 1.2 V NWell) into the cell.
 
+Every layer keeps half of its own spacing from the top and bottom edges, because a neighbour
+flipped about its middle rail can lie across the outer VSS rail with its shapes at the same
+distance. The thick NMOS's ThickGateOx starts 0.43 um (half of TGO.e) above the bottom edge and
+Metal2 ends 0.105 um (half of Mn.b) inside it. `make abut-flipped` found both at 0.42 and
+0.10 um in the first reworked cell, which signoff's own abutment check, with its upright and
+mirrored cells only, had passed.
+
 ThickGateOx is drawn per device by the PCells and closed only where two pieces are nearer than
 TGO.e (0.86 um). The planted fault lsup_1_lv_on_3v3 draws M22 as a thin PMOS 0.27 um (TGO.b)
 clear of the ThickGateOx drawn before it, so that its copy stays clean in drc and lvs.
@@ -246,3 +255,49 @@ the 1.2 V NWell, and its nwell table alone passed one at 1.3 um. Our own check (
 the gate, names each well by the labelled supply its ties reach, and requires NW.b1 between
 wells of different supplies. It reports 1.800 um for duq_lsup_1, and the planted 5 nm fault
 fails it. The drc fault stays on the pending list with a 'tool:' reason.
+
+## duq_isolo_1
+
+duq_isolo_1 holds a 1.2 V signal low while ISO is asserted. It has thin-oxide devices only, on
+VDD, and carries is_isolation_cell in Liberty with ISO as its enable pin and A as its data pin.
+
+| Port | Direction | Level |
+|---|---|---|
+| A | input | VDD |
+| ISO | input, asserted high | VDD |
+| X | output, X = A & !ISO | VDD |
+| VDD | supply | 1.2 V |
+| VSS | ground | |
+
+X is NOR(!A, ISO). An inverter on A makes !A, and a NOR of !A and ISO drives X. The cell is two
+identical halves wired in parallel, one in each row, each with an inverter of 0.37 / 1.12 um and
+a NOR with two 0.37 um NMOS and a stack of two 1.12 um PMOS, the data gate next to VDD and ISO
+next to X. All devices are 0.13 um long, 12 in all. A and ISO each drive 0.74 um of NMOS and
+2.24 um of PMOS gate, so they load their drivers alike, and the stack pulls X up about as hard
+as the single 1.12 um PMOS of sg13g2_buf_1.
+
+The sizes were chosen on schematic runs with the kit's models, a 50 ps input edge and 10 fF on
+X, against the kit's gates on the same bench. A copy of sg13g2_nor2b_1's sizes gave 120 ps on A
+rising, and a single stack of twice 1.12 um gave inputs of 4.5 and 5.2 fF.
+
+| Cell, corner | A to X rise / fall (ps) | ISO rise / fall to X (ps) | C(A) / C(ISO) (fF) |
+|---|---|---|---|
+| duq_isolo_1, tt | 100.5 / 83.4 | 51.5 / 57.4 | 5.84 / 5.84 |
+| sg13g2_and2_1, tt (B through an ideal inverter) | 98.0 / 83.8 | 90.2 / 103.1 | 3.00 / 2.89 |
+| sg13g2_nor2b_1, tt | 128.6 / 83.7 | 45.9 / 92.8 | 2.80 / 3.75 |
+| duq_isolo_1, ss | 154.7 / 129.4 | 78.6 / 85.2 | 5.54 / 5.54 |
+| sg13g2_and2_1, ss | 151.7 / 127.0 | 136.5 / 159.7 | 2.85 / 2.73 |
+| sg13g2_nor2b_1, ss | 197.2 / 126.9 | 67.9 / 141.2 | 2.65 / 3.56 |
+
+The data path matches sg13g2_and2_1, and the ISO path is about 40% faster, at about twice its
+input capacitance on each pin.
+
+![duq_isolo_1](pictures/duq_isolo_1.png)
+
+The cell is 2.88 um wide (6 sites), 21.77 um2 against 9.07 um2 for sg13g2_and2_1 and
+sg13g2_nor2b_1. The upper row is the lower row mirrored about the VDD rail, the inverter on the
+left and the NOR on the right. A, ISO and X cross the VDD rail on Metal2 risers, and the pins
+are Metal1 bars in the lower row. Five sites did not fit: with the inverter and the NOR on one
+diffusion, the inverter's gate contact has no room, and an off-centre contact brings its poly
+0.14 um from the next gate against Gat.b (0.18 um). Each pin crosses two Metal2 tracks, but the
+cell's own risers take one of them, so A, ISO and X each leave the router one free track.
