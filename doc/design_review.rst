@@ -187,6 +187,16 @@ The numbers are the review's own.
        buffers, with soa and hvgate, took 90 s alone on 2 cores, and the toggle benches of six
        shifters and three buffers project to about 4.4 minutes.
 
+   * - 17
+     - A run of flipped copies checked alone never lays an upright cell against a flipped
+       one, while N against FS is the common junction in a block.
+     - medium
+     - signoff/flipped.toml lists every cell together with its copy flipped about the middle
+       rail (duqshift/flip.py), so signoff's abutment check lays upright cells against flipped
+       ones, flipped ones against each other and both against the kit cells. A pending row
+       with a 'tool:' reason names signoff's limit.
+     - `make abut-flipped`, which `make test` runs, and tests/test_flip.py.
+
 Found during the work on duq_lsup_1
 -----------------------------------
 
@@ -259,3 +269,14 @@ Found during the work on duq_lsup_1
        keep it.
      - The rows lsup_1_soa_hv at tt and ss in signoff run; the soa bench names the device and
        the moment in soa_report.txt.
+   * - 8
+     - With an upright duq_lsup_1 above a flipped one across their outer VSS rail, the two
+       thick NMOS ThickGateOx regions were 0.84 um apart against TGO.e (0.86 um), and two
+       Metal2 stubs 0.20 um against Mn.b (0.21 um). signoff's own abutment check, which lays
+       double-height cells upright and mirrored only, had passed the cell.
+     - high
+     - Every layer keeps half of its spacing from the top and bottom edges: the thick NMOS's
+       ThickGateOx starts at 0.43 um and Metal2 ends 0.105 um inside (duqshift/place.py,
+       duqshift/route.py).
+     - `make abut-flipped` on every cell, and tests/test_place.py and tests/test_route.py (a
+       Metal2 stub stops at 0.105 um, one past the edge fails).

@@ -292,6 +292,11 @@ rising, and a single stack of twice 1.12 um gave inputs of 4.5 and 5.2 fF.
 The data path matches sg13g2_and2_1, and the ISO path is about 40% faster, at about twice its
 input capacitance on each pin.
 
+In the Liberty of commit 91c4a2e, at an input slew of 0.3294 ns and 64.8 fF on X, A to X takes
+361.8 / 277.6 ps (rise / fall) at tt and 535.0 / 440.6 ps at ss, against 338.0 / 295.7 and
+505.8 / 450.8 ps for A to X of sg13g2_and2_1 in the kit's Liberty. ISO to X takes 337.7 / 321.7 ps
+at tt.
+
 ![duq_isolo_1](pictures/duq_isolo_1.png)
 
 The cell is 2.88 um wide (6 sites), 21.77 um2 against 9.07 um2 for sg13g2_and2_1 and
