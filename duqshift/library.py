@@ -46,6 +46,10 @@ CELLS = {
         name="duq_lsup_1", drive=1, supplies=("VDD", "VDDH", "VSS"),
         pins={"A": Pin("input", "VDD"), "X": Pin("output", "VDDH", "A")},
         shifter="LH"),
+    "duq_lsdn_1": Cell(
+        name="duq_lsdn_1", drive=1, supplies=("VDD", "VSS"),
+        pins={"A": Pin("input", "VDDH"), "X": Pin("output", "VDD", "A")},
+        shifter="HL"),
 }
 
 
