@@ -13,6 +13,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 
 from duqshift.draw import Cell, snap  # noqa: E402
 from duqshift.frame import frame  # noqa: E402
+from duqshift.place import Plan  # noqa: E402
 
 CELL = "duq_lsdn_1"
 
@@ -56,7 +57,7 @@ thin_nmos = ties["psd_half"] + rules["pSD_j"]
 thin_pmos_top = ties["pmos_psd"][1] - rules["pSD_i"]
 thick_low = well_low + rules["NW_c1"]
 thick_high = row + rail_half + rules["M1_b"]
-nmos_bottom = ties["activ_half"] + rules["TGO_b"] + rules["TGO_c"] + rules["Gat_c"]
+nmos_bottom = Plan(template).nmos_bottom
 
 # thin inverter, drains (X) on the left
 x = 0.30

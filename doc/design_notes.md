@@ -256,6 +256,99 @@ the gate, names each well by the labelled supply its ties reach, and requires NW
 wells of different supplies. It reports 1.800 um for duq_lsup_1, and the planted 5 nm fault
 fails it. The drc fault stays on the pending list with a 'tool:' reason.
 
+## duq_lsdn_1
+
+duq_lsdn_1 carries a 3.3 V signal on A into the 1.2 V core. It has no VDDH pin: A may swing to
+VDDH (3.0 to 3.6 V) because only thick-oxide gates see it.
+
+| Port | Direction | Level |
+|---|---|---|
+| A | input | VDDH, up to 3.6 V |
+| X | output, X = A | VDD |
+| VDD | supply | 1.2 V |
+| VSS | ground | |
+
+A thick-oxide inverter on VDD (M1, sg13_hv_nmos 0.6 / 0.6 um, and M2, sg13_hv_pmos 12 / 0.5 um
+in 12 fingers) takes A, and one thin inverter (M3, 0.9 um NMOS, and M4, 0.8 um PMOS, 0.13 um
+long) restores the edge and drives X. Both thick devices are at their rated lengths. The thick
+PMOS gets only VDD of gate drive while the thick NMOS gets up to 3.6 V, so the PMOS is twenty
+times wider, and the sizes balance the rising and falling delays rather than centre the
+switching point.
+
+### Sizing runs
+
+The first sizes came from schematic runs with the toggle bench's code and the kit's models, 10 fF
+on X and 50 ps input edges. The first drawn cell then lost most of its speed on extraction
+(800 MHz at tt against 5000 MHz on its schematic), because the exported schematic carries no
+drain areas and leaves out the junction capacitance of M2's twelve drains, and the node between
+the stages picked up wiring. Its slow edge is the rising one, through the thick PMOS with only
+VDD on its gate. The final sizes were therefore chosen on the extracted netlist, with the widths
+of M1, M3 and M4 edited there over 40 variants, and then drawn. A thin NMOS of 1.0 um or more
+would break NW.d against the lower well, so M3 is 0.9 um. Rates are in MHz, with rise / fall /
+skew at the rate in ps.
+
+| Variant (thick N / thick P, thin N / thin P, um) | Netlist | tt | ss |
+|---|---|---|---|
+| 0.3 / 1.0, 0.74 / 1.12 | schematic | 100: 115 / 471 / -356 | fails at 100 |
+| 0.5 / 5, 0.74 / 1.12 | schematic | 800: 126 / 188 / -62 | 300: 197 / 325 / -128 |
+| 0.5 / 10, 0.74 / 1.12 | schematic | 1200: 162 / 122 / 40 | 1100: 246 / 223 / 23 |
+| 0.8 / 10, 0.74 / 1.12, best of a 36-point grid | schematic | 5500: 96 / 88 / 8 | 4500: 124 / 122 / 2 |
+| 0.9 / 11 | schematic | 5500: 96 / 87 / 9 | 4500: 124 / 120 / 4 |
+| 1.0 / 11 | schematic | 7500: 73 / 75 / -2 | 2000: 176 / 196 / -20 |
+| 1.0 / 12, the first drawn cell | schematic | 5000: 101 / 92 / 9 | 5000: 115 / 109 / 6 |
+| 1.0 / 12, the first drawn cell | extracted | 800: 119 / 178 / -59 | 500: 186 / 285 / -100 |
+| 0.6 / 12, 1.3 / 0.8 | extracted, widths edited | 4000: 129 / 130 / -1 | 2750: 197 / 195 / 1 |
+| 0.6 / 12, 0.9 / 0.8, drawn | extracted | 4000: 126 / 134 / -8 | 2750: 190 / 201 / -11 |
+
+The toggle bench in signoff gives the drawn cell 4000 MHz at tt and 2750 MHz at ss, which meets
+both binding rows (2000 and 1000 MHz) and both goals (4000 and 2000 MHz). With A at 3.6 V it gives
+3750 MHz at tt and 1600 MHz at ss, where the duty error is 4.9 points at the rate.
+
+The same sizes on the extracted netlist at the corners of make corners, with the level of A in
+the second column (rate in MHz, skew at the rate in ps):
+
+| Corner | A | -40 C | 125 C |
+|---|---|---|---|
+| fs, VDD 1.08 V | 3.0 V | 600, -79 | 3250, -9 |
+| fs, VDD 1.08 V | 3.6 V | 450, -97 | 3000, -15 |
+| fs, VDD 1.32 V | 3.0 V | 4500, 2 | 650, 73 |
+| fs, VDD 1.32 V | 3.6 V | 4500, -9 | 1200, 40 |
+| sf, VDD 1.08 V | 3.0 V | 1100, -45 | 1900, 25 |
+| sf, VDD 1.08 V | 3.6 V | 700, -61 | 3750, -13 |
+| sf, VDD 1.32 V | 3.0 V | 650, 75 | 1700, 28 |
+| sf, VDD 1.32 V | 3.6 V | 5000, 1 | 1100, 41 |
+
+Every rate there ends on the 5-point duty limit or on the swing. At a low VDD and cold the thick
+PMOS is much weaker and the skew goes negative, and at a high VDD and hot it goes positive, down
+to 450 MHz at fs, 1.08 V, A at 3.6 V and -40 C. No row of the specification judges these corners.
+A circuit with a wider margin there would pull the falling input down through a thick NMOS too
+and derive X from both nodes, as the up-shifter does.
+
+### Switching point
+
+The thick stage switches at 0.661 V of A at tt, with VDD at 1.2 V, in a DC sweep of the extracted
+netlist (duqshift/switching.py). Below VTN of the thick NMOS (0.70 V) and above VDD - |VTP| of
+the thick PMOS (0.55 V), both devices are below threshold, so the stage switches where the two
+subthreshold currents are equal. With the Process Specification's targets (sections 2.4 and
+2.5: thresholds 0.70 and -0.65 V, slopes 84 and 92 mV a decade, saturation currents 560 and
+240 uA/um as the ratio of the currents at threshold) and the W/L of 1 and 24, the hand figure is
+0.673 V. Swapping N and P would give 0.552 V. tests/test_switching.py holds the measurement to
+the hand figure within 40 mV.
+
+For the datasheet: the switching point is 0.66 V at tt, and the toggle rates were measured with
+50 ps edges on A and 10 fF on X.
+
+### Layout
+
+![duq_lsdn_1](pictures/duq_lsdn_1.png)
+
+The cell is 11.52 um wide (24 sites). The thin inverter stands in a column at the left. M2 is
+two halves of six 1 um fingers, one on each side of the VDD rail, in the 1.2 V NWell (1.75 to
+5.81 um), joined by one Metal2 riser for each drain. The well reaches 0.24 um past the left edge
+as in duq_lsup_1, and the VDD tie stops TGO.b short of the ThickGateOx. M1 sits to the right of
+the well, NW.d1 clear of it and of a neighbour's reach of 0.30 um. Its ThickGateOx is drawn TGO.f
+into M2's, because the merge of the two alone left a neck narrower than TGO.f.
+
 ## duq_isolo_1
 
 duq_isolo_1 holds a 1.2 V signal low while ISO is asserted. It has thin-oxide devices only, on
