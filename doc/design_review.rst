@@ -59,7 +59,10 @@ Plan review
      - high
      - Thick stage sized for equal delays or a skewed restoring stage, with fs and sf in
        make corners.
-     - Waits for duq_lsdn_1 (pending rows lsdn_1_*).
+     - toggle_duq_lsdn_1 in signoff run (4000 MHz at tt and 2750 MHz at ss on the extracted
+       netlist, skew -8 and -11 ps) and the fs and sf runs in the design notes (duq_lsdn_1,
+       Sizing runs), where the rate falls to 450 MHz at fs, 1.08 V and -40 C. make corners is
+       not built yet.
    * - 6
      - Some kit wells reach 0.30 um past their cell's side, which leaves 1.74 um of PWell
        next to an island placed for 0.24 um.

@@ -13,8 +13,10 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 | duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; toggle, soa and hvgate rows met, goals open |
 | duq_lsup_2, duq_lsup_4 | X = A, stronger drives | VDD, VDDH, VSS | planned |
 | duq_lsupiso_1 | X = A & !ISO, held low with VDD off | VDD, VDDH, VSS | planned |
-| duq_lsdn_1, duq_lsdn_4 | X = A, 3.3 V to 1.2 V | VDD, VSS | planned |
-| duq_isolo_1, duq_isohi_1 | isolation, output held low or high | VDD, VSS | planned |
+| duq_lsdn_1 | X = A, 3.3 V to 1.2 V | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; toggle and hvgate rows met, its thin-oxide soa row open |
+| duq_lsdn_4 | X = A, stronger drive | VDD, VSS | planned |
+| duq_isolo_1 | isolation, output held low | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
+| duq_isohi_1 | isolation, output held high | VDD, VSS | planned |
 | duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | planned |
 | duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | planned |
 
@@ -28,13 +30,17 @@ accuracy), CI time and Design review (the review of the plan and the cases found
 ## Set-up
 
     make          # builds the template, CDL, layouts, LEF, Liberty and Verilog into build/
-    make test     # builds, runs the unit tests and the well check, then signoff on the result
+    make test     # builds, runs the unit tests, the well check and the flipped abutment, then
+                  # signoff on the result
 
 `make update` copies the rebuilt generated views (template, CDL, LEF, Liberty and the specify
 blocks of the Verilog models) over the committed ones. On the way to the Liberty, `make extract`
 writes the netlist of each cell with `signoff extract`, and `make characterise` runs ngspice on
 it at the specification's CI corners (tt and ss); `JOBS=N` sets the number of ngspice runs at
 once.
+`make abut-flipped` lays every cell beside its copy flipped about the middle rail, through
+signoff's abutment check and a second configuration (signoff/flipped.toml), because signoff
+itself places a double-height cell only upright and mirrored.
 `make wells` is our own check of NW.b1 between the 1.2 V and 3.3 V wells of a cell, which the
 kit's DRC deck does not apply inside a cell whose devices join both supplies. `make hvgate` runs
 the own check that every gate on a net that can reach 3.3 V is thick and every thick device
