@@ -362,6 +362,8 @@ VDD, and carries is_isolation_cell in Liberty with ISO as its enable pin and A a
 | VDD | supply | 1.2 V |
 | VSS | ground | |
 
+![duq_isolo_1 schematic](pictures/duq_isolo_1_schematic.svg)
+
 X is NOR(!A, ISO). An inverter on A makes !A, and a NOR of !A and ISO drives X. The cell is two
 identical halves wired in parallel, one in each row, each with an inverter of 0.37 / 1.12 um and
 a NOR with two 0.37 um NMOS and a stack of two 1.12 um PMOS, the data gate next to VDD and ISO
