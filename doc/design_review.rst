@@ -283,3 +283,13 @@ Found during the work on duq_lsup_1
        duqshift/route.py).
      - `make abut-flipped` on every cell, and tests/test_place.py and tests/test_route.py (a
        Metal2 stub stops at 0.105 um, one past the edge fails).
+   * - 9
+     - .ci/run timed each stage in a function whose last command was the timing line, and the
+       test stage is called as `stage test make test || status=$?`, where bash does not stop
+       on an error. A `make test` that failed on SIGNOFF FAIL left CI green.
+     - high
+     - The stage function keeps its command's status and returns it.
+     - A run of the function with a failing command under `||` and under `set -e` (status 1 and
+       a stop). The CI runs that were counted as green before ended on SIGNOFF OPEN with every
+       unit test passing. One run during the work on duq_lsdn_1 ended on SIGNOFF FAIL with
+       status 0, which is how this was found.
