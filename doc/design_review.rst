@@ -293,3 +293,13 @@ Found during the work on duq_lsup_1
        a stop). The CI runs that were counted as green before ended on SIGNOFF OPEN with every
        unit test passing. One run during the work on duq_lsdn_1 ended on SIGNOFF FAIL with
        status 0, which is how this was found.
+   * - 10
+     - With A swinging 3.6 V in 50 ps, the node between the stages of duq_lsdn_1 swings from
+       -1.05 to 2.05 V, and the thin output inverter sees 2.25 V at tt and 2.15 V at ss
+       against 1.65 V. hvgate, which follows channels and resistors, cannot see coupling.
+     - high
+     - None yet. Seven variants (a narrower thick PMOS, capacitance on the node, a second thick
+       stage, input resistance) traded the rows against each other, and none met the soa row
+       with margin together with the 2000 MHz row at tt. The design notes (duq_lsdn_1,
+       Terminal voltages) give them.
+     - The row lsdn_1_soa_lv in signoff run, pending with its figure.

@@ -324,6 +324,35 @@ to 450 MHz at fs, 1.08 V, A at 3.6 V and -40 C. No row of the specification judg
 A circuit with a wider margin there would pull the falling input down through a thick NMOS too
 and derive X from both nodes, as the up-shifter does.
 
+### Terminal voltages
+
+The soa bench finds the thin output inverter over its rating: 2.25 V at tt and 2.15 V at ss with
+VDDH = 3.6 V, from VDD to the gate of M4, against 1.65 V (row lsdn_1_soa_lv, pending). The node
+net1 between the stages swings from -1.05 to 2.05 V at tt. When A falls from 3.6 V in 50 ps, the
+gate-drain capacitance of M2 and M1 and 1.3 fF of wiring between A and net1 pull net1 down, and
+between 0.55 and 0.70 V of A neither thick device holds it. A rising edge pushes it up the same
+way. The thick devices stay within VDDH.
+
+These variants were measured on edited copies of the extracted netlist, which keep its wiring
+and give every device its drain and source areas, with the soa and toggle benches' code (soa at
+VDDH = 3.6 V, rate in MHz with rise / fall / skew in ps).
+
+| Variant | soa, thin (V), tt / ss | net1 at tt (V) | tt | ss |
+|---|---|---|---|---|
+| drawn cell (M2 twelve 1 um fingers) | 2.25 / 2.15 | -1.05 to 2.05 | 4000: 126 / 134 / -8 | 2750 |
+| M2 six fingers | 2.03 / | -0.83 to 1.83 | 750: 143 / 207 / -64 | |
+| M2 three fingers, M1 0.45 um | 1.85 / | -0.65 to 1.63 | 300: 144 / 292 / -148 | |
+| thick MOS capacitors on net1, NMOS 2 x 1.5 um and PMOS 3 x 1.5 um | 1.55 / 1.44 | -0.35 to 1.51 | 2000: 228 / 251 / -23 | 1400: 345 / 378 / -33 |
+| the same with 2.5 x 2 and 3 x 2 um | 1.48 / | -0.28 to 1.43 | 1700: 263 / 288 / -25 | 1200: 401 / 434 / -33 |
+| a second thick inverter on VDD and two thin ones | 1.38 / | second node -0.15 to 1.38 | | 300 |
+| A through 2, 4 or 8 kOhm inside the cell | 1.95, 1.87, 1.76 (tt) | | 1100, 500, 200 | |
+
+A narrower M2 lowers the swing of net1 only as fast as it slows the node's rise. Capacitance on
+net1 works, but the variant that keeps 0.1 V of margin at tt meets the 2000 MHz row exactly and
+loses both goals. A second thick stage on VDD keeps the thin gates safe and is far too slow. The
+cell is kept as drawn, and the row stands pending with its figure. The next circuit to try takes
+X from both nodes, with a thick NMOS pulling down on each edge, as the up-shifter does.
+
 ### Switching point
 
 The thick stage switches at 0.661 V of A at tt, with VDD at 1.2 V, in a DC sweep of the extracted
