@@ -37,6 +37,7 @@ class Plan:
         def tie(key):
             return _number(ties, key, "tie value ")
 
+        self.rules = rules
         site = template["site"]
         self.height = _number(site, "height", "site ")
         self.row = row = _number(site, "kit_row", "site ")
@@ -81,6 +82,20 @@ class Plan:
     def island_rows(self, pmos_x, nmos_x):
         """Rows of thick PMOS above the VDD rail and thick NMOS below it."""
         return Row(pmos_x, bottom=self.pmos_bottom), Row(nmos_x, top=self.nmos_top)
+
+    def thin_lanes(self, nmos_width, pmos_width):
+        """Heights of the two Metal1 lanes between a thin column's NMOS and PMOS in the lower row.
+
+        The outer lane lies M1.b above the NMOS and the inner one M1.b below the PMOS, each as
+        high as a contact pad.
+        """
+        rules = self.rules
+        outer = self.thin_nmos + nmos_width + rules["M1_b"] + self.pad_half
+        inner = self.thin_pmos_top - pmos_width - rules["M1_b"] - self.pad_half
+        if inner - outer < 2 * self.pad_half + rules["M1_b"] - 1e-6:
+            raise PlanError(f"no room for two lanes between {nmos_width} um of NMOS and "
+                            f"{pmos_width} um of PMOS")
+        return snap(outer), snap(inner)
 
     def thin_pad(self, nmos_width, pmos_width):
         """Gate contact height midway between a thin column's NMOS and PMOS in the lower row."""

@@ -1,5 +1,7 @@
 """Wiring and pins of duqshift cells: stubs, Metal3 trunks, risers, gate contacts and straps."""
 
+import klayout.db as db
+
 from duqshift.draw import center
 
 
@@ -24,6 +26,7 @@ class Router:
         self.floor = cell.rules["Mn_b"] / 2 + wire / 2
         self.ceiling = cell.template["site"]["height"] - self.floor
         self.pad_half = cell.pad_half
+        self.pins = {}
 
     # vias and wires
 
@@ -109,6 +112,24 @@ class Router:
         pad = self.cell.gate_bar(device, y, x)
         return center(pad), pad.center().y
 
+    def finger_pad(self, name, finger, y, x=None):
+        """Contact on one gate finger of a device at height y; returns the pad's centre.
+
+        The pad stands at x if given, else on the finger's middle, and the finger is extended
+        to it where it ends short of y. Unlike gate_pad, the other fingers are left alone.
+        """
+        gate = self.placer[name].gates[finger]
+        x = center(gate) if x is None else x
+        half = self.pad_half
+        if abs(x - center(gate)) > half + 0.5 * gate.width():
+            raise RouteError(f"{name}: a pad at x = {x:g} um misses gate {finger}")
+        if y + half > gate.top:
+            self.cell.rect("GatPoly", gate.left, gate.top, gate.right, y + half)
+        if y - half < gate.bottom:
+            self.cell.rect("GatPoly", gate.left, y - half, gate.right, gate.bottom)
+        self.cell.poly_contact(x, y)
+        return x, y
+
     def column_gates(self, nmos, pmos):
         """Poly between the facing ends of the gates of a column's NMOS and PMOS."""
         if len(nmos.gates) != len(pmos.gates):
@@ -135,6 +156,22 @@ class Router:
                 if net in levels and (name, net) not in skip:
                     self.cell.strap(self.placer[name], [index], levels[net])
 
+    def rails(self, nets=("VSS", "VDD")):
+        """Every strip on a supply net run on Metal1 to the nearest rail of that net."""
+        lines = self.cell.template["rails"]["lines"]
+        for name, strips in self.placer.strips.items():
+            if name not in self.placer.placed:
+                raise RouteError(f"{name} has nets for its strips but is not placed")
+            device = self.placer.placed[name]
+            for index, net in enumerate(strips):
+                if net not in nets:
+                    continue
+                levels = [line["y"] for line in lines if line["net"] == net]
+                if not levels:
+                    raise RouteError(f"the template has no {net} rail for {name}")
+                middle = device.strips[index].center().y
+                self.cell.strap(device, [index], min(levels, key=lambda y: abs(y - middle)))
+
     # pins
 
     def vddh_pin(self, y, right, drive=1):
@@ -151,3 +188,41 @@ class Router:
             self.cell.via(metal, pin["center"], y, count_x=pin["vias"][str(drive)])
         self.cell.pin("VDDH", "Metal4", left, pin["inset"], pin["center"] + pin["width"] / 2,
                       self.cell.height - pin["inset"])
+
+    def pin(self, net, y, left, right):
+        """A signal pin: a Metal1 bar as high as a contact pad at height y."""
+        half = self.pad_half
+        box = self.cell.rect("Metal1", left, y - half, right, y + half)
+        self.cell.pin(net, "Metal1", left, y - half, right, y + half)
+        self.pins[net] = box
+        return box
+
+    def free_tracks(self, box):
+        """Metal2 tracks that cross box with room for a via and keep Mn.b from the cell's Metal2
+        over its height."""
+        rules, tracks = self.cell.rules, self.cell.template["tracks"]["Metal2"]
+        land = rules["V1_a"] / 2 + rules["V1_c"]
+        reach = tracks["width"] / 2 + rules["Mn_b"]
+        dbu = self.cell.layout.dbu
+        metal2 = self.cell.region("Metal2").merged()
+        free = []
+        index = 0
+        while True:
+            x = tracks["offset"] + index * tracks["pitch"]
+            index += 1
+            if x + land > box.right + 1e-6:
+                return free
+            if x - land < box.left - 1e-6:
+                continue
+            keep = db.DBox(x - reach, box.bottom - rules["Mn_b"], x + reach,
+                           box.top + rules["Mn_b"])
+            if metal2.overlapping(db.Region(keep.to_itype(dbu))).is_empty():
+                free.append(round(x, 4))
+
+    def check_pins(self, least=2):
+        """Fail unless every signal pin has least free Metal2 tracks over it."""
+        for net, box in self.pins.items():
+            free = self.free_tracks(box)
+            if len(free) < least:
+                raise RouteError(f"pin {net} has {len(free)} free Metal2 tracks over it, "
+                                 f"not {least}")

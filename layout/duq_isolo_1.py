@@ -1,176 +1,141 @@
 # duq_isolo_1: isolation cell, X = A & !ISO as X = NOR(!A, ISO)
 #
-# Each row holds one half of the cell: an inverter on A (left) and a NOR of its output and ISO
-# (right), the NOR's PMOS stacked with Ab next to VDD and ISO next to X. The upper row is the
-# lower one mirrored about the VDD rail. Between the NMOS and the PMOS of a row lie two lanes:
-# the low lane holds the A and ISO pins, the high lane ab (the inverter's output) and X. A, ISO
-# and X join the rows on Metal2 risers, and a short Metal2 jumper takes each inverter's NMOS
-# drain to ab.
+# Each row holds one half of the cell: the NOR on the left, its PMOS stack with ISO next to X,
+# and the inverter on A at the right. The upper row is the lower one mirrored about the VDD
+# rail. Two lanes lie between the NMOS and the PMOS of a row. The inner lanes hold the gate
+# contacts that the A and ISO risers land on, and the outer lanes hold the pins, A and ISO in
+# the lower row and X in the upper, so that no Metal2 of the cell crosses a pin.
 
-import math
 import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from duqshift.draw import Cell, snap  # noqa: E402
-from duqshift.frame import frame  # noqa: E402
+from duqshift import frame  # noqa: E402
+from duqshift.draw import Cell, center  # noqa: E402
+from duqshift.place import Placer, Plan, Rows, sites, track  # noqa: E402
+from duqshift.route import Router  # noqa: E402
 
 CELL = "duq_isolo_1"
 
-# devices as in xschem/duq_isolo_1.sch, one row's half: PCell, total width, length, fingers
-INVERTER_N = ("nmos", 0.37, 0.13, 1)   # M1, M7: VSS | A | ab
-INVERTER_P = ("pmos", 1.12, 0.13, 1)   # M2, M8: VDD | A | ab
-NOR_N = ("nmos", 0.74, 0.13, 2)        # M3 and M4, M9 and M10: VSS | ab | X | ISO | VSS
-NOR_P = ("pmos", 2.24, 0.13, 2)        # M5 and M6, M11 and M12: VDD | ab | p | ISO | X
+# devices as in xschem/duq_isolo_1.sch: PCell, total width, length, fingers; each NOR pair is
+# one PCell of two fingers, named left to right
+DEVICES = {
+    "M1": ("nmos", 0.37, 0.13, 1), "M2": ("pmos", 1.12, 0.13, 1),
+    "M4_M3": ("nmos", 0.74, 0.13, 2), "M6_M5": ("pmos", 2.24, 0.13, 2),
+    "M7": ("nmos", 0.37, 0.13, 1), "M8": ("pmos", 1.12, 0.13, 1),
+    "M10_M9": ("nmos", 0.74, 0.13, 2), "M12_M11": ("pmos", 2.24, 0.13, 2),
+}
+
+# nets of the strips, left to right
+STRIPS = {
+    "M1": ("VSS", "net1"), "M2": ("VDD", "net1"),
+    "M4_M3": ("X", "VSS", "X"), "M6_M5": ("X", "net2", "VDD"),
+    "M7": ("VSS", "net3"), "M8": ("VDD", "net3"),
+    "M10_M9": ("X", "VSS", "X"), "M12_M11": ("X", "net4", "VDD"),
+}
+
+# each row: the NOR's PMOS and NMOS, the inverter's PMOS and NMOS, and the Metal3 track of
+# the inverter's output
+HALVES = {
+    "lower": ("M6_M5", "M4_M3", "M2", "M1", 6),
+    "upper": ("M12_M11", "M10_M9", "M8", "M7", 12),
+}
+
+# Metal2 tracks of the risers, and the tracks that each pin spans
+RISERS = {"X": 1, "ISO": 2, "A": 5}
+PINS = {"ISO": (2, 3), "A": (4, 5), "X": (1, 5)}
 
 cell = Cell(CELL, 0)
 template, rules = cell.template, cell.rules
-ties = template["ties"]
-row = template["site"]["kit_row"]
-height = template["site"]["height"]
-site = template["site"]["width"]
-tracks = template["tracks"]
-pad_half = rules["Cnt_a"] / 2 + rules["Cnt_d"]
+plan = Plan(template)
+pad_half = plan.pad_half
+placer = Placer(cell, DEVICES, STRIPS)
+route = Router(cell, placer)
+strip = placer.strip
+riser = {net: track(template, "Metal2", index) for net, index in RISERS.items()}
+land = rules["V1_a"] / 2 + rules["V1_c"]
 
-# vertical plan of the lower row; the upper row is its mirror about the VDD rail
-nmos_bottom = ties["psd_half"] + rules["pSD_j"]
-nmos_top = nmos_bottom + INVERTER_N[1]
-pmos_top = ties["pmos_psd"][1] - rules["pSD_i"]
-pmos_bottom = pmos_top - INVERTER_P[1]
-low_lane = nmos_top + rules["M1_b"] + pad_half
-high_lane = pmos_bottom - rules["M1_b"] - pad_half
-if high_lane - low_lane < 2 * pad_half + rules["M1_b"]:
-    raise RuntimeError(f"{CELL}: the lanes between NMOS and PMOS overlap")
+# lanes of each row, the outer one next to the NMOS
+outer, inner = plan.thin_lanes(DEVICES["M1"][1], DEVICES["M2"][1])
+lanes = {"lower": (outer, inner), "upper": (plan.mirror(outer), plan.mirror(inner))}
 
-# horizontal plan: Activ of the inverter and of the NOR, centred in whole sites
-inverter_width = cell.measure(*INVERTER_N).width()
-nor_width = cell.measure(*NOR_N).width()
-span = inverter_width + rules["Act_b"] + nor_width
-margin = rules["Act_b"] / 2
-cell.width = snap(math.ceil((span + 2 * margin) / site - 1e-6) * site)
-inverter_x = snap((cell.width - span) / 2)
-nor_x = inverter_x + inverter_width + rules["Act_b"]
+# The NOR's X strip stands on the X riser's track. The inverter's A contact is centred on the
+# A riser's track, M1.b left of its output strip, which runs straight through both lanes.
+strip_offset = rules["Cnt_c"] + rules["Cnt_a"] / 2
+nor_x = riser["X"] - strip_offset
+inverter_x = riser["A"] + pad_half + rules["M1_b"] + rules["Cnt_c"] + rules["Cnt_a"] \
+    - placer.measure("M1").width()
 
+# both rows, and the width from the inverter's Activ
+for half, (nor_p, nor_n, inverter_p, inverter_n, _) in HALVES.items():
+    upper = half == "upper"
+    Rows(placer, *plan.thin_rows(nor_x, upper)).column(nor_p, nor_n)
+    Rows(placer, *plan.thin_rows(inverter_x, upper)).column(inverter_p, inverter_n)
+    route.column_gates(placer[nor_n], placer[nor_p])
+    route.column_gates(placer[inverter_n], placer[inverter_p])
+    route.column_strips(placer[inverter_n], placer[inverter_p], 1)
+cell.width = sites(template, max(device.box.right for device in placer.placed.values())
+                   + rules["Act_b"] / 2)
+route.rails()
 
-def center(box):
-    return 0.5 * (box.left + box.right)
+# Inner lanes: ISO and A contacts under their risers and the NOR's data gate, whose contact
+# stands right of the ISO riser's via and reaches the inverter's output on Metal3.
+for half, (nor_p, nor_n, inverter_p, inverter_n, ab_track) in HALVES.items():
+    y, upper = lanes[half][1], half == "upper"
+    route.finger_pad(nor_n, 0, y)
+    route.via1(riser["ISO"], y)
+    route.finger_pad(inverter_n, 0, y, riser["A"])
+    ab_x = riser["ISO"] + land + rules["M1_b"] + pad_half
+    route.finger_pad(nor_n, 1, y, ab_x)
+    t = track(template, "Metal3", ab_track)
+    drain = center(placer[inverter_p].strips[1])
+    route.trunk(t, [route.land(ab_x, y, t), route.land(drain, t, t, grow=True, up=not upper)])
 
-
-def via1(x, y):
-    cell.cut("Metal1", x, y, True, True)
-
-
-def metal2(x, y1, y2):
-    cell.wire("Metal2", x, y1, x, y2)
-
-
-def pad(x, y):
-    """Poly pad with a contact and its Metal1 pad."""
-    return cell.poly_contact(x, y)
-
-
-def half(mirror):
-    """One row's half; mirror puts it above the VDD rail."""
-    def y(value):
-        return height - value if mirror else value
-
-    def box(x1, y1, x2, y2):
-        return min(y(y1), y(y2)), max(y(y1), y(y2))
-
-    def place(spec, x, bottom, top):
-        kind, w, l, ng = spec
-        return cell.device(kind, kind, w, l, ng, x, min(y(bottom), y(top)))
-
-    inv_n = place(INVERTER_N, inverter_x, nmos_bottom, nmos_top)
-    inv_p = place(INVERTER_P, inverter_x, pmos_bottom, pmos_top)
-    nor_n = place(NOR_N, nor_x, nmos_bottom, nmos_top)
-    nor_p = place(NOR_P, nor_x, pmos_bottom, pmos_top)
-
-    # each gate column on one poly stripe from NMOS to PMOS
-    for n, p in ((inv_n, inv_p), (nor_n, nor_p)):
-        for gn, gp in zip(n.gates, p.gates):
-            low, high = box(0, nmos_top, 0, pmos_bottom)
-            cell.rect("GatPoly", gn.left, low, gn.right, high)
-
-    # sources to the rails
-    cell.strap(inv_n, [0], y(0.0))
-    cell.strap(nor_n, [0, 2], y(0.0))
-    cell.strap(inv_p, [0], row)
-    cell.strap(nor_p, [0], row)
-
-    lane_low, lane_high = y(low_lane), y(high_lane)
-
-    # A: contact on the inverter's gate and the pin bar along the low lane
-    a_gate = inv_n.gates[0]
-    pad(center(a_gate), lane_low)
-    ab_strip_n, ab_strip_p = inv_n.strips[1], inv_p.strips[1]
-    ab_gate = nor_n.gates[0]
-    iso_gate = nor_n.gates[1]
-    x_strip_n, x_strip_p = nor_n.strips[1], nor_p.strips[2]
-
-    # ISO: contact right of the NOR's ISO gate, clear of X's strip; its bar spans two tracks
-    iso_x = x_strip_n.right + rules["M1_b"] + pad_half
-    cell.rect("GatPoly", iso_gate.left, lane_low - pad_half, iso_x, lane_low + pad_half)
-    pad(iso_x, lane_low)
-    iso_left = iso_x - pad_half - tracks["Metal2"]["pitch"]
-    iso_bar = (iso_left, lane_low - pad_half, iso_x + pad_half, lane_low + pad_half)
-    a_bar = (center(a_gate) - pad_half, lane_low - pad_half, iso_left - rules["M1_b"],
-             lane_low + pad_half)
-    cell.rect("Metal1", *a_bar)
-    cell.rect("Metal1", *iso_bar)
-
-    # ab: the PMOS drain down to the high lane, along it to a contact left of the NOR's ab gate
-    via_half = rules["V1_a"] / 2 + rules["V1_c"]
-    ab_x = center(x_strip_n) - via_half - rules["M1_b"] - pad_half
-    cell.rect("GatPoly", ab_x, lane_high - pad_half, ab_gate.right, lane_high + pad_half)
-    pad(ab_x, lane_high)
-    low, high = box(0, high_lane, 0, pmos_bottom)
-    cell.rect("Metal1", ab_strip_p.left, low, ab_strip_p.right, high)
-    cell.rect("Metal1", ab_strip_p.left, lane_high - pad_half, ab_x, lane_high + pad_half)
-    # the NMOS drain joins ab on a Metal2 jumper
-    jumper = center(ab_strip_n)
-    # the short NMOS drains under a via run down toward the rail to the least Metal1 area
-    for strip in (ab_strip_n, x_strip_n):
-        low, high = box(0, template["rails"]["width"] / 2 + rules["M1_b"], 0, nmos_top)
-        cell.rect("Metal1", center(strip) - via_half, low, center(strip) + via_half, high)
-    via1(jumper, ab_strip_n.center().y)
-    via1(jumper, lane_high)
-    metal2(jumper, ab_strip_n.center().y, lane_high)
-
-    # X: the PMOS drain down to the high lane and along it over the NMOS drain
-    low, high = box(0, high_lane, 0, pmos_bottom)
-    cell.rect("Metal1", x_strip_p.left, low, x_strip_p.right, high)
-    x_bar = (x_strip_n.left, lane_high - pad_half, x_strip_p.right, lane_high + pad_half)
-    cell.rect("Metal1", *x_bar)
-    x_riser = center(x_strip_n)
-    via1(x_riser, x_strip_n.center().y)
-    via1(x_riser, lane_high)
-
-    # risers: A right of the ab jumper, ISO at its contact, X on the NMOS drain
-    a_riser = jumper + tracks["Metal2"]["pitch"]
-    via1(a_riser, lane_low)
-    via1(iso_x, lane_low)
-    return {"A": (a_riser, lane_low), "ISO": (iso_x, lane_low), "X": (x_riser, lane_high),
-            "X_drain": (x_riser, x_strip_n.center().y), "bars": (a_bar, iso_bar, x_bar)}
+for net in ("ISO", "A"):
+    route.riser(riser[net], (lanes["lower"][1], lanes["upper"][1]), ())
 
 
-lower, upper = half(False), half(True)
+def span(net, *boxes):
+    """Left and right of a pin bar over its tracks and the given pads."""
+    first, last = (track(template, "Metal2", index) for index in PINS[net])
+    return (min([first - land] + [box[0] for box in boxes]),
+            max([last + land] + [box[1] for box in boxes]))
 
-# risers across the VDD rail
-for net in ("A", "ISO"):
-    metal2(lower[net][0], lower[net][1], upper[net][1])
-metal2(lower["X"][0], lower["X_drain"][1], upper["X_drain"][1])
 
-# pins on the lower row's bars
-for net, bar in zip(("A", "ISO", "X"), lower["bars"]):
-    cell.pin(net, "Metal1", *bar)
+# A and ISO pins in the lower row's outer lane, each on its own contact
+y = lanes["lower"][0]
+x, _ = route.finger_pad("M4_M3", 0, y)
+route.pin("ISO", y, *span("ISO", (x - pad_half, x + pad_half)))
+x, _ = route.finger_pad("M1", 0, y, riser["A"])
+route.pin("A", y, *span("A", (x - pad_half, x + pad_half)))
 
-# frame: the 1.2 V NWell over the whole width and past both sides, as in the kit's cells
-frame(cell)
-cell.close_gaps("pSD", rules["pSD_b"])
+# X: the lower NMOS drains on a Metal2 jumper, one riser over the drains of both rows, and the
+# pin in the upper row's outer lane, which the upper NMOS drains run onto
+x_pin = lanes["upper"][0]
+lower_drains = placer.strips_on("M4_M3", "X")
+route.jumper(lower_drains, lower_drains[0].center().y)
+
+# The short drains under the jumper's vias run down to M1.b above the rail, for the least
+# Metal1 area.
+rail_top = template["rails"]["width"] / 2
+for box in lower_drains:
+    cell.rect("Metal1", center(box) - land, rail_top + rules["M1_b"], center(box) + land, box.top)
+route.riser(riser["X"], (lower_drains[0].center().y, strip("M6_M5", "X").center().y,
+                         strip("M12_M11", "X").center().y, x_pin), ())
+cell.strap(placer["M10_M9"], [0, 2], x_pin)
+route.pin("X", x_pin, *span("X"))
+
+# wells and ties, then pSD closed where the PCells leave gaps
+frame.frame(cell)
+frame.close(cell)
+route.check_pins()
 
 if globals().get("report"):
+    for name, device in sorted(placer.placed.items(), key=lambda item: item[1].box.left):
+        print(name, device.kind, device.box)
+    for net, box in route.pins.items():
+        print(net, box, "free Metal2 tracks", route.free_tracks(box))
     print("width", cell.width)
 
 cell.write(globals().get("output", f"build/gds/{CELL}.gds"))

@@ -38,6 +38,23 @@ def test_plan_thin_column():
     assert (pmos.top, nmos.bottom) == (plan.thin_pmos_top, plan.thin_nmos)
 
 
+def test_plan_thin_lanes_by_hand():
+    plan = Plan(TEMPLATE)
+    # M1.b 0.18 and a pad of 0.3 between 0.37 um of NMOS and 1.12 um of PMOS
+    assert plan.thin_lanes(0.37, 1.12) == pytest.approx((0.48 + 0.37 + 0.33, 3.3 - 1.12 - 0.33))
+
+
+@pytest.mark.parametrize("nmos, fits", [(0.56, True), (0.57, False)])
+def test_plan_thin_lanes_need_a_pad_and_its_spacing(nmos, fits):
+    plan = Plan(TEMPLATE)
+    if fits:
+        outer, inner = plan.thin_lanes(nmos, 1.12)
+        assert inner - outer == pytest.approx(0.48)
+    else:
+        with pytest.raises(PlanError, match="two lanes"):
+            plan.thin_lanes(nmos, 1.12)
+
+
 def test_plan_fails_on_missing_rule():
     template = copy.deepcopy(TEMPLATE)
     del template["rules"]["M1_b"]

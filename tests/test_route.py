@@ -142,3 +142,94 @@ def test_metal2_past_the_edge_fails():
     cell, route = router()
     with pytest.raises(RouteError, match="nearer than half its spacing"):
         route.metal2(1.0, 0.1, 0.5)
+
+
+def fingers():
+    gates = [db.DBox(1.0, 0.48, 1.13, 0.85), db.DBox(1.51, 0.48, 1.64, 0.85)]
+    return SimpleNamespace(name="M4_M3", gates=gates, box=db.DBox(0.8, 0.48, 1.8, 0.85))
+
+
+def test_finger_pad_leaves_the_other_finger_alone():
+    cell, route = router({"M4_M3": fingers()})
+    x, y = route.finger_pad("M4_M3", 1, 1.18)
+    assert (x, y) == pytest.approx((1.575, 1.18))
+    poly = boxes(cell, "GatPoly")
+    assert all(box.left >= 1.425 - 1e-9 for box in poly)
+    # the finger runs up from its end to the pad's top
+    assert any(box.bottom == pytest.approx(0.85) and box.top == pytest.approx(1.33)
+               for box in poly)
+
+
+@pytest.mark.parametrize("x", [1.13 + 0.15 + 0.01, 1.0 - 0.15 - 0.01])
+def test_finger_pad_must_touch_its_gate(x):
+    cell, route = router({"M4_M3": fingers()})
+    with pytest.raises(RouteError, match="misses gate 0"):
+        route.finger_pad("M4_M3", 0, 1.18, x)
+
+
+def strip_device(name, y):
+    strips = [db.DBox(1.0, y, 1.16, y + 0.37), db.DBox(1.51, y, 1.67, y + 0.37)]
+    return SimpleNamespace(name=name, strips=strips)
+
+
+@pytest.mark.parametrize("order", [("low", "high"), ("high", "low")])
+def test_rails_take_each_strip_to_the_nearest_rail(order):
+    cell = Cell("wiring", 4.8)
+    devices = {"low": strip_device("low", 0.48), "high": strip_device("high", 6.71)}
+    placer = SimpleNamespace(strips={name: ("VSS", "X") for name in order},
+                             placed={name: devices[name] for name in order})
+    Router(cell, placer).rails()
+    metal = boxes(cell, "Metal1")
+    assert [box.bottom for box in metal] == pytest.approx([0.0, 6.71])
+    assert [box.top for box in metal] == pytest.approx([0.85, 7.56])
+
+
+def test_rails_fail_on_a_net_without_a_rail():
+    cell = Cell("wiring", 4.8)
+    placer = SimpleNamespace(strips={"M1": ("VDDH", "X")}, placed={"M1": strip_device("M1", 0.48)})
+    with pytest.raises(RouteError, match="no VDDH rail"):
+        Router(cell, placer).rails(nets=("VDDH",))
+
+
+def test_pin_bar_is_a_pad_high_and_labelled():
+    cell, route = router()
+    box = route.pin("A", 1.18, 0.375, 1.065)
+    assert (box.bottom, box.top) == pytest.approx((1.03, 1.33))
+    assert boxes(cell, "Metal1.pin") == [box]
+    assert route.free_tracks(box) == [0.48, 0.96]
+
+
+@pytest.mark.parametrize("left, right, crossed", [(0.375, 1.065, [0.48, 0.96]),
+                                                  (0.38, 1.065, [0.96]),
+                                                  (0.375, 1.06, [0.48])])
+def test_free_tracks_need_room_for_a_via(left, right, crossed):
+    cell, route = router()
+    assert route.free_tracks(route.pin("A", 1.18, left, right)) == crossed
+
+
+# a riser 0.21 um (Mn.b) clear of the track's wire leaves it free, 0.205 um does not
+@pytest.mark.parametrize("gap, free", [(0.21, [0.48, 0.96]), (0.205, [0.48])])
+def test_free_tracks_keep_metal2_spacing(gap, free):
+    cell, route = router()
+    box = route.pin("A", 1.18, 0.375, 1.065)
+    x = 0.96 + 0.1 + gap + 0.1
+    cell.wire("Metal2", x, 0.5, x, 3.0)
+    assert route.free_tracks(box) == free
+
+
+@pytest.mark.parametrize("bottom, free", [(1.33 + 0.21 + 0.1, [0.48, 0.96]),
+                                          (1.33 + 0.205 + 0.1, [0.48])])
+def test_free_tracks_only_over_the_pin(bottom, free):
+    cell, route = router()
+    box = route.pin("A", 1.18, 0.375, 1.065)
+    cell.wire("Metal2", 0.96, bottom, 0.96, 3.0)
+    assert route.free_tracks(box) == free
+
+
+def test_check_pins_fails_on_one_free_track():
+    cell, route = router()
+    route.pin("ISO", 1.18, 0.375, 1.065)
+    route.check_pins()
+    route.pin("A", 1.18, 1.335, 1.6)
+    with pytest.raises(RouteError, match="pin A has 1 free"):
+        route.check_pins()
