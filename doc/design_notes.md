@@ -367,6 +367,14 @@ the hand figure within 40 mV.
 For the datasheet: the switching point is 0.66 V at tt, and the toggle rates were measured with
 50 ps edges on A and 10 fF on X.
 
+### Timing
+
+In the Liberty of commit 3131c2a, at an input slew of 0.3294 ns and 64.8 fF on X, A to X takes
+431.6 / 471.8 ps (rise / fall) at tt and 685.0 / 624.1 ps at ss, against 317.8 / 287.2 and
+475.8 / 439.0 ps for sg13g2_buf_1 in the kit's Liberty. The Liberty names VDDH as A's related
+power pin, although the cell has no VDDH pin, so that OpenSTA takes A's voltage from the
+voltage_map.
+
 ### Layout
 
 ![duq_lsdn_1](pictures/duq_lsdn_1.png)
@@ -416,17 +424,21 @@ rising, and a single stack of twice 1.12 um gave inputs of 4.5 and 5.2 fF.
 The data path matches sg13g2_and2_1, and the ISO path is about 40% faster, at about twice its
 input capacitance on each pin.
 
-In the Liberty of commit 91c4a2e, at an input slew of 0.3294 ns and 64.8 fF on X, A to X takes
-361.8 / 277.6 ps (rise / fall) at tt and 535.0 / 440.6 ps at ss, against 338.0 / 295.7 and
-505.8 / 450.8 ps for A to X of sg13g2_and2_1 in the kit's Liberty. ISO to X takes 337.7 / 321.7 ps
-at tt.
+In the Liberty of commit 3131c2a (the cell at 7 sites), at an input slew of 0.3294 ns and 64.8 fF
+on X, A to X takes 365.7 / 281.9 ps (rise / fall) at tt and 538.6 / 447.5 ps at ss, against
+338.0 / 295.7 and 505.8 / 450.8 ps for A to X of sg13g2_and2_1 in the kit's Liberty. ISO to X
+takes 332.0 / 317.5 ps at tt and 458.4 / 439.0 ps at ss.
 
 ![duq_isolo_1](pictures/duq_isolo_1.png)
 
-The cell is 2.88 um wide (6 sites), 21.77 um2 against 9.07 um2 for sg13g2_and2_1 and
-sg13g2_nor2b_1. The upper row is the lower row mirrored about the VDD rail, the inverter on the
-left and the NOR on the right. A, ISO and X cross the VDD rail on Metal2 risers, and the pins
-are Metal1 bars in the lower row. Five sites did not fit: with the inverter and the NOR on one
-diffusion, the inverter's gate contact has no room, and an off-centre contact brings its poly
-0.14 um from the next gate against Gat.b (0.18 um). Each pin crosses two Metal2 tracks, but the
-cell's own risers take one of them, so A, ISO and X each leave the router one free track.
+The cell is 3.36 um wide (7 sites), 25.40 um2 against 9.07 um2 for sg13g2_and2_1 and
+sg13g2_nor2b_1. Each row holds the NOR on the left, with its X strip on the first track, and the
+inverter on the right. The upper row is the lower row mirrored about the VDD rail. A, ISO and X
+cross the rail on Metal2 risers, and the inverter's output reaches the NOR's data gate on Metal3.
+A and ISO are Metal1 pins in the lower row's outer lane, next to the NMOS, and X is a pin in
+the upper row's outer lane, onto which the upper NMOS drains run straight. Each pin has at
+least two Metal2 tracks over it that the cell leaves free (A and ISO two each, X four), and the
+script stops if a pin has fewer (duqshift/route.py, Router.check_pins). The first drawn cell
+was 6 sites wide and left no free track on any pin, because its own risers and jumpers lay over
+them. At 6 sites each lane between the NMOS and PMOS has three usable tracks, which is not
+enough for six free crossings and the riser landings, so the cell grew by one site.
