@@ -37,13 +37,18 @@ class Router:
         return self.cell.cut("Metal2", x, y, True, False)
 
     def metal2(self, x, y1, y2, up=True):
-        """A vertical Metal2 wire, lengthened at its upper (or lower) end to the least area.
+        """A vertical Metal2 wire, lengthened at its upper (or lower) end, or with up=None about
+        its middle, to the least area.
 
         Its ends keep half of Metal2's spacing from the top and bottom edges, where a neighbour
         above or below may be flipped and bring its own wire to the same distance.
         """
         low, high = min(y1, y2), max(y1, y2)
-        if up:
+        if up is None:
+            if high - low < self.least:
+                middle = 0.5 * (low + high)
+                low, high = middle - self.least / 2, middle + self.least / 2
+        elif up:
             high = max(high, low + self.least)
             if high > self.ceiling:
                 high, low = self.ceiling, min(low, self.ceiling - self.least)

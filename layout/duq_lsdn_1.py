@@ -11,9 +11,10 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
-from duqshift.draw import Cell, snap  # noqa: E402
+from duqshift.draw import Cell, center, snap  # noqa: E402
 from duqshift.frame import frame  # noqa: E402
-from duqshift.place import Plan  # noqa: E402
+from duqshift.place import Plan, track  # noqa: E402
+from duqshift.route import Router  # noqa: E402
 
 CELL = "duq_lsdn_1"
 
@@ -31,7 +32,6 @@ ties = template["ties"]
 rail_half = template["rails"]["width"] / 2
 row = template["site"]["kit_row"]
 site = template["site"]["width"]
-tracks = template["tracks"]
 pad_half = rules["Cnt_a"] / 2 + rules["Cnt_d"]
 well_low, well_high = ties["nwell"][0], cell.height - ties["nwell"][0]
 
@@ -44,12 +44,8 @@ def place(name, x, y):
     return placed[name]
 
 
-def center(box):
-    return 0.5 * (box.left + box.right)
-
-
-def track_y(track):
-    return tracks["Metal3"]["offset"] + track * tracks["Metal3"]["pitch"]
+def track_y(index):
+    return track(template, "Metal3", index)
 
 
 # vertical plan
@@ -103,25 +99,12 @@ for device in (low, high):
     cell.strap(device, [0, 2, 4, 6], row)
 cell.strap(m1, [1], 0.0)
 
-# wiring helpers
-wire2 = tracks["Metal2"]["width"]
-least = rules["Mn_d"] / wire2 - wire2
-
-
-def via1(x, y, grow=False, horizontal=False):
-    cell.cut("Metal1", x, y, True, not horizontal, grow=grow)
-
-
-def via2(x, y):
-    cell.cut("Metal2", x, y, True, False)
+route = Router(cell)
+via1, via2 = route.via1, route.via2
 
 
 def metal2(x, y1, y2):
-    low_end, high_end = min(y1, y2), max(y1, y2)
-    if high_end - low_end < least:
-        middle = 0.5 * (low_end + high_end)
-        low_end, high_end = middle - least / 2, middle + least / 2
-    cell.wire("Metal2", x, low_end, x, high_end)
+    route.metal2(x, y1, y2, up=None)
 
 
 # gate bars: below the lower half and above the upper half, M1.b clear of the strips

@@ -233,3 +233,10 @@ def test_check_pins_fails_on_one_free_track():
     route.pin("A", 1.18, 1.335, 1.6)
     with pytest.raises(RouteError, match="pin A has 1 free"):
         route.check_pins()
+
+
+def test_short_stub_lengthened_about_its_middle():
+    cell, route = router()
+    wire = route.metal2(1.0, 1.0, 1.0, up=None)
+    assert (wire.bottom + wire.top) / 2 == pytest.approx(1.0)
+    assert wire.width() * wire.height() == pytest.approx(0.144)

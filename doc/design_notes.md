@@ -386,6 +386,12 @@ as in duq_lsup_1, and the VDD tie stops TGO.b short of the ThickGateOx. M1 sits 
 the well, NW.d1 clear of it and of a neighbour's reach of 0.30 um. Its ThickGateOx is drawn TGO.f
 into M2's, because the merge of the two alone left a neck narrower than TGO.f.
 
+The pins fall short of the template. A crosses two Metal2 tracks, but the cell's own Metal2 lies
+within Mn.b of both, and X crosses only one. The script does not yet call Router.check_pins,
+which would stop it, and the redraw that the terminal voltages ask for must place both pins
+anew. The script takes its vias and Metal2 from duqshift/route.py but still places its devices
+and wires itself.
+
 ## duq_isolo_1
 
 duq_isolo_1 holds a 1.2 V signal low while ISO is asserted. It has thin-oxide devices only, on
