@@ -186,9 +186,9 @@ The numbers are the review's own.
      - high
      - Each run's largest step is a 40th of its period and its length 14.5 periods, four
        grid points share one ngspice process, and the scan stops at its first failing point.
-     - The CI time notes (Benches): the toggle benches of duq_lsup_1 and the three kit
-       buffers, with soa and hvgate, took 90 s alone on 2 cores, and the toggle benches of six
-       shifters and three buffers project to about 4.4 minutes.
+     - The CI time notes (Benches): the toggle benches of duq_lsup_1, duq_lsdn_1 and the three
+       kit buffers, with soa and hvgate, took 114 s alone on 2 cores, and the toggle benches of
+       six shifters and three buffers project to about 4.1 minutes.
 
    * - 17
      - A run of flipped copies checked alone never lays an upright cell against a flipped
