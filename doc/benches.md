@@ -9,9 +9,13 @@ time on one thread.
 
 | Bench | Module | Cells | Prints |
 |---|---|---|---|
-| toggle_CELL | duqshift/toggle.py | duq_lsup_1, sg13g2_buf_1, _2, _4 | fmax_mhz, duty_error_pct, delay_rise_ps, delay_fall_ps, skew_ps, min_pulse_ps |
-| soa | duqshift/soa.py | duq_lsup_1 | lsup_1_lv_max_v, lsup_1_hv_share |
-| hvgate | duqshift/hvgate.py | duq_lsup_1 | duq_lsup_1 (count of offenders) |
+| toggle_CELL | duqshift/toggle.py | duq_lsup_1, duq_lsdn_1, sg13g2_buf_1, _2, _4 | fmax_mhz, duty_error_pct, delay_rise_ps, delay_fall_ps, skew_ps, min_pulse_ps |
+| soa | duqshift/soa.py | duq_lsup_1, duq_lsdn_1 | lsup_1_lv_max_v, lsup_1_hv_share, and the same for lsdn_1 |
+| hvgate | duqshift/hvgate.py | duq_lsup_1, duq_lsdn_1 | duq_lsup_1, duq_lsdn_1 (count of offenders) |
+
+duq_isolo_1 has thin-oxide devices only and no toggle row, so no bench of ours runs on it. The
+switching point of duq_lsdn_1 comes from a DC sweep (duqshift/switching.py), described with the
+cell in the design notes.
 
 ## Toggle rate
 
@@ -24,7 +28,8 @@ other crossing in between, and it must peak above 90% and come back below 10% of
 The duty error of a cycle is the distance of its high time from half the period, in points of
 the period, and the run's duty error is the largest over the judged cycles. It must stay within
 the max of the cell's duty row (lsup_1_duty, 5 points). The kit buffers are judged against the
-duty row of the shifter of the same drive, so that both are held to the same limit.
+duty row of the shifter of the same drive, so that both are held to the same limit. For
+duq_lsdn_1, A swings to VDDH and X to VDD, so the same code judges a shifter down.
 
 The delays are the means over the judged cycles, from A at half its supply to X at half its
 own, and skew_ps is the rising delay less the falling one.
@@ -88,6 +93,15 @@ netlists. The buffers run at VDD, the shifter from VDD to VDDH. Delays are in ps
 | sg13g2_buf_2 | ss | 3500 | 115 / 119 | -4 | 1.3 | 143 |
 | sg13g2_buf_4 | tt | 3250 | 98 / 84 | 14 | 4.4 | 123 |
 | sg13g2_buf_4 | ss | 2000 | 150 / 128 | 22 | 4.5 | 188 |
+
+duq_lsdn_1 in the CI run of commit a210b65, where A swings to VDDH (the corner's, or 3.6 V):
+
+| Cell | Corner | Rate (MHz) | Rise / fall | Skew | Duty error (points) | Shortest pulse (ps) |
+|---|---|---|---|---|---|---|
+| duq_lsdn_1 | tt | 4000 | 126 / 134 | -8 | 3.2 | 100 |
+| duq_lsdn_1 | ss | 2750 | 190 / 201 | -11 | 3.0 | 155 |
+| duq_lsdn_1 | tt, A at 3.6 V | 3750 | 130 / 138 | -8 | 3.0 | 93 |
+| duq_lsdn_1 | ss, A at 3.6 V | 1600 | 241 / 272 | -31 | 4.9 | 125 |
 
 sg13g2_buf_4 stops on its duty error, because its 40 fF load slows its rising edge more than its
 falling one. The others stop on the swing or on an edge that comes a period late.
