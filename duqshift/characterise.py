@@ -11,6 +11,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy
+
 from duqshift import corners, kit, library
 
 # delays at 50% of each pin's own supply, slews from 20% to 80%, as in the kit's Liberty
@@ -168,6 +170,34 @@ def run_ngspice(deck, folder, name):
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(log)
     return parse_output(log, path, result.returncode)
+
+
+def read_wrdata(path, expected=None):
+    """Vector names, lower case, and the rows of a wrdata file with one scale and vector names,
+    which must be the expected ones where they are given."""
+    if not os.path.isfile(path):
+        raise CharacteriseError(f"{path}: ngspice wrote no waveforms")
+    with open(path) as handle:
+        names = [name.lower() for name in handle.readline().split()]
+        if expected and names != expected:
+            raise CharacteriseError(f"{path}:1: expected the columns {' '.join(expected)}, "
+                                    f"got {names}")
+        if names[:1] != ["time"] or len(names) < 2:
+            raise CharacteriseError(f"{path}:1: expected a time column and vector names, "
+                                    f"got {names}")
+        rows = []
+        for number, line in enumerate(handle, 2):
+            try:
+                row = [float(field) for field in line.split()]
+            except ValueError:
+                raise CharacteriseError(f"{path}:{number}: cannot read '{line.strip()}'") from None
+            if len(row) != len(names):
+                raise CharacteriseError(f"{path}:{number}: {len(row)} columns, {len(names)} "
+                                        f"expected")
+            rows.append(row)
+    if len(rows) < 2:
+        raise CharacteriseError(f"{path}: no waveform")
+    return names, numpy.array(rows)
 
 
 _FATAL = re.compile(r"^(Error|ERROR)\b.*$|fatal error|simulation\(s\) aborted|"

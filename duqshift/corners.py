@@ -40,14 +40,18 @@ class Corner:
         raise CornerError(f"corner {self.name}: no supply {name}")
 
 
-def read_corners(path=SPECIFICATION):
+def read_specification(path=SPECIFICATION):
     if not os.path.isfile(path):
         raise CornerError(f"{path}: no such file")
     try:
         with open(path, "rb") as handle:
-            data = tomllib.load(handle)
+            return tomllib.load(handle)
     except tomllib.TOMLDecodeError as error:
         raise CornerError(f"{path}: {error}") from None
+
+
+def read_corners(path=SPECIFICATION):
+    data = read_specification(path)
     corners = []
     for entry in data.get("corner", []):
         missing = [key for key in ("name", "process", "vdd", "temp", "params", "lib")

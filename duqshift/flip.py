@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from duqshift.kit import KitError, read_layout
+from duqshift.kit import KitError, read_cell
 
 BOUNDARY = (189, 4)
 SUFFIX = "_fs"
@@ -26,12 +26,9 @@ def mirror_of(boundary):
 
 def flip_layout(gds_path, cell_name, flipped_name, output):
     try:
-        layout = read_layout(gds_path)
+        layout, cell = read_cell(gds_path, cell_name)
     except KitError as error:
         raise FlipError(str(error)) from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise FlipError(f"{gds_path}: no cell {cell_name}")
     if layout.cell(flipped_name) is not None:
         raise FlipError(f"{gds_path}: already holds a cell {flipped_name}")
 

@@ -150,6 +150,15 @@ def read_layout(gds_path):
     return layout
 
 
+def read_cell(gds_path, cell_name):
+    """The layout of a GDS and its cell of that name, or KitError."""
+    layout = read_layout(gds_path)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise KitError(f"{gds_path}: no cell {cell_name}")
+    return layout, cell
+
+
 def nwell_envelope(gds_path, widths, nwell=(31, 0)):
     """Lowest and highest NWell edge over every cell, and its furthest reach past a side edge.
 

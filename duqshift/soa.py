@@ -8,7 +8,7 @@ from dataclasses import dataclass
 import numpy
 
 from duqshift import library, netlist
-from duqshift.characterise import CharacteriseError, run_ngspice
+from duqshift.characterise import CharacteriseError, read_wrdata, run_ngspice
 from duqshift.kit import KitError
 
 TERMINALS = netlist.ROLES
@@ -88,17 +88,11 @@ def read_devices(path):
 
 def read_waves(path, vectors):
     """Times and the voltage of each net of a wrdata file, given {net: vector name}."""
-    if not os.path.isfile(path):
-        raise SoaError(f"{path}: no such file")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = numpy.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise SoaError(f"{path}: {error}") from None
-    if header[:1] != ["time"] or data.shape[1] != len(header) or len(data) < 2:
-        raise SoaError(f"{path}: not a wrdata file with a time column and named vectors")
-    columns = {name.lower(): index for index, name in enumerate(header)}
+    try:
+        names, data = read_wrdata(path)
+    except CharacteriseError as error:
+        raise SoaError(str(error)) from None
+    columns = {name: index for index, name in enumerate(names)}
     nodes = {}
     for net, vector in vectors.items():
         if vector.lower() not in columns:

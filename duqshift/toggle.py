@@ -4,7 +4,6 @@ import argparse
 import math
 import os
 import sys
-import tomllib
 from dataclasses import dataclass
 
 import numpy
@@ -259,24 +258,10 @@ class Bench:
 
 def read_waveforms(path):
     """Time, v(a) and v(x) from wrdata with one scale and vector names."""
-    if not os.path.isfile(path):
-        raise ToggleError(f"{path}: ngspice wrote no waveforms")
-    with open(path) as handle:
-        names = handle.readline().split()
-        if [name.lower() for name in names] != ["time", "v(a)", "v(x)"]:
-            raise ToggleError(f"{path}:1: expected the columns time v(a) v(x), got {names}")
-        rows = []
-        for number, line in enumerate(handle, 2):
-            try:
-                row = [float(field) for field in line.split()]
-            except ValueError:
-                raise ToggleError(f"{path}:{number}: cannot read '{line.strip()}'") from None
-            if len(row) != 3:
-                raise ToggleError(f"{path}:{number}: {len(row)} columns, 3 expected")
-            rows.append(row)
-    if len(rows) < 2:
-        raise ToggleError(f"{path}: no waveform")
-    data = numpy.array(rows)
+    try:
+        _, data = characterise.read_wrdata(path, ["time", "v(a)", "v(x)"])
+    except characterise.CharacteriseError as error:
+        raise ToggleError(str(error)) from None
     return data[:, 0], data[:, 1], data[:, 2]
 
 
@@ -306,13 +291,10 @@ def check_grid(specification):
 
 
 def _rows(specification):
-    if not os.path.isfile(specification):
-        raise ToggleError(f"{specification}: no such file")
     try:
-        with open(specification, "rb") as handle:
-            return tomllib.load(handle).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise ToggleError(f"{specification}: {error}") from None
+        return corners.read_specification(specification).get("spec", [])
+    except corners.CornerError as error:
+        raise ToggleError(str(error)) from None
 
 
 # the bench

@@ -12,7 +12,7 @@ import sys
 
 import klayout.db as db
 
-from duqshift.kit import KitError, read_layout
+from duqshift.kit import KitError, read_cell
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
           "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
@@ -30,12 +30,9 @@ class WellError(Exception):
 def wells(gds_path, cell_name):
     """Each merged NWell region of the cell with the name of its net."""
     try:
-        layout = read_layout(gds_path)
+        layout, cell = read_cell(gds_path, cell_name)
     except KitError as error:
         raise WellError(str(error)) from None
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise WellError(f"{gds_path}: no cell {cell_name}")
 
     extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {}

@@ -44,7 +44,7 @@ def test_switching_point_of_the_shifter_down_by_hand(tmp_path):
     swapped = by_hand(corner.vdd, ratio_p, ratio_n)
     measured = switching.switching_point("duq_lsdn_1", "tt", EXTRACTED, str(tmp_path),
                                          SPECIFICATION)
-    # 0.673 V by hand, 0.661 V measured; with N and P swapped the hand figure is 0.552 V
+    # by_hand gives 0.673 V and the sweep 0.661 V; with N and P swapped by_hand gives 0.552 V
     assert measured == pytest.approx(hand, abs=0.04)
     assert abs(measured - swapped) > 0.1
 
