@@ -52,10 +52,13 @@ $(BUILD)/cdl/%.cdl: xschem/%.sch duqshift/cdl.py
 $(BUILD)/doc/%.svg: xschem/%.sch duqshift/schematic.py duqshift/cdl.py
 	$(PYTHON) -m duqshift.schematic $< -o $@
 
-# layout from its script
+# layout from its script. The kit's PCell library writes a module to the temporary folder
+# under a fixed name and deletes it after loading, so each run gets a folder of its own, or
+# runs started together (signoff's fault builds) take the file from under each other.
 $(BUILD)/gds/%.gds: layout/%.py $(LAYOUT_HELPERS) $(TEMPLATE)
 	@mkdir -p $(dir $@)
-	$(KLAYOUT) -zz -rd output=$@ -r $<
+	@scratch=$$(mktemp -d) && TMPDIR=$$scratch $(KLAYOUT) -zz -rd output=$@ -r $<; \
+	  status=$$?; rm -rf $$scratch; exit $$status
 
 # LEF from the layout
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cdl/%.cdl duqshift/lef.py $(TEMPLATE)

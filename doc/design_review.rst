@@ -303,3 +303,12 @@ Found during the work on duq_lsup_1
        with margin together with the 2000 MHz row at tt. The design notes (duq_lsdn_1,
        Terminal voltages) give them.
      - The row lsdn_1_soa_lv in signoff run, pending with its figure.
+   * - 11
+     - The kit's PCell library writes a module to the temporary folder under a fixed name
+       (bondpad_code_pre.py) and deletes it after loading. signoff builds fault copies at the
+       same time, and in one CI run the build of lsup_1_cross_coupling_cut found the file gone,
+       so the faults check ended in an error.
+     - medium
+     - Each layout run of the Makefile gets a temporary folder of its own (TMPDIR).
+     - The faults check of the CI run that follows the change. It is a race, so one passing run
+       shows the change does no harm rather than that the race is gone.
