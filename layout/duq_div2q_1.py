@@ -1,0 +1,301 @@
+# duq_div2q_1: divide by two with four quadrature outputs, a ring of two differential latches
+#
+# Latch A fills the lower row and latch B the upper, mirrored about the VDD rail, with their
+# columns at the same x. Left of them stands the clock: ck through two inverters in the lower
+# row and ckb through three in the upper. A clocked inverter is one two-finger column, clock
+# finger next to its output strip and data finger next to the supply. Its output strips are
+# joined on Metal2, so that its clock contacts can run out along the lanes on Metal1 to a stub
+# left of the column. Every node has a Metal3 trunk in its own row's band, and the data
+# contacts reach the other row's trunks on Metal2 stubs.
+
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from duqshift import frame  # noqa: E402
+from duqshift.draw import Cell, center  # noqa: E402
+from duqshift.place import Placer, Plan, Rows, sites, track  # noqa: E402
+from duqshift.route import Router  # noqa: E402
+
+CELL = "duq_div2q_1"
+
+# devices as in xschem/duq_div2q_1.sch: PCell, total width, length, fingers. A clocked
+# inverter's half stacks are the two fingers of one PCell, clock finger first.
+DEVICES = {
+    "M1": ("nmos", 0.3, 0.13, 1), "M2": ("pmos", 0.45, 0.13, 1),
+    "M3": ("nmos", 0.74, 0.13, 2), "M4": ("pmos", 1.12, 0.13, 2),
+    "M5": ("nmos", 0.74, 0.13, 2), "M6": ("pmos", 1.12, 0.13, 2),
+    "M7": ("nmos", 0.74, 0.13, 2), "M8": ("pmos", 1.12, 0.13, 2),
+    "M9": ("nmos", 0.74, 0.13, 2), "M10": ("pmos", 1.12, 0.13, 2),
+}
+
+# the latch columns of a row, left to right: clocked inverters, keepers, output inverters. The
+# clocked inverters' half stacks are the two halves of one four-finger PCell.
+LATCH = [("x1", "nmos", 1.48, 4), ("x1", "pmos", 3.0, 4),
+         ("x2", "nmos", 1.48, 4), ("x2", "pmos", 3.0, 4),
+         ("k1", "nmos", 0.3, 1), ("k1", "pmos", 0.45, 1),
+         ("k2", "nmos", 0.3, 1), ("k2", "pmos", 0.45, 1),
+         ("o1", "nmos", 1.0, 2), ("o1", "pmos", 2.0, 2),
+         ("o2", "nmos", 1.0, 2), ("o2", "pmos", 2.0, 2)]
+
+# each row's nets: clocked inverter outputs and data, keeper inputs, output inverters' inputs
+# and outputs, the clocks of its NMOS and PMOS, and the Metal3 tracks of its band
+ROWS = {
+    "a": dict(x1=("iqa", "iqb"), x2=("iqa_n", "iqb_n"), k1=("iqa_n", "iqa"),
+              k2=("iqa", "iqa_n"), o1=("iqa", "Q180"), o2=("iqa_n", "Q0"),
+              clock_n="ck", clock_p="ckb"),
+    "b": dict(x1=("iqb", "iqa_n"), x2=("iqb_n", "iqa"), k1=("iqb_n", "iqb"),
+              k2=("iqb", "iqb_n"), o1=("iqb", "Q270"), o2=("iqb_n", "Q90"),
+              clock_n="ckb", clock_p="ck"),
+}
+
+# Metal3 tracks of the lower band; the upper band takes the mirrored track
+TRACKS = {"clock_n": 2, "iqa": 5, "iqa_n": 6, "clock_p": 7}
+MIRROR = {"iqa": "iqb", "iqa_n": "iqb_n"}
+
+STRIPS = {
+    "M1": ("VSS", "n0"), "M2": ("VDD", "n0"),
+    "M3": ("VSS", "ck", "VSS"), "M4": ("VDD", "ck", "VDD"),
+    "M5": ("VSS", "na", "VSS"), "M6": ("VDD", "na", "VDD"),
+    "M7": ("VSS", "nb", "VSS"), "M8": ("VDD", "nb", "VDD"),
+    "M9": ("VSS", "ckb", "VSS"), "M10": ("VDD", "ckb", "VDD"),
+}
+for half, nets in ROWS.items():
+    for column, kind, width, fingers in LATCH:
+        name = f"{column}{kind[0]}_{half}"
+        DEVICES[name] = (kind, width, 0.13, fingers)
+        supply = "VSS" if kind == "nmos" else "VDD"
+        if column in ("x1", "x2"):
+            inner = f"{column}{kind[0]}{half}"
+            STRIPS[name] = (nets[column][0], inner + "l", supply, inner + "r", nets[column][0])
+        elif column in ("k1", "k2"):
+            STRIPS[name] = (supply, nets[column][1])
+        else:
+            STRIPS[name] = (supply, nets[column][1], supply)
+
+cell = Cell(CELL, 0)
+template, rules = cell.template, cell.rules
+plan = Plan(template)
+pad_half = plan.pad_half
+placer = Placer(cell, DEVICES, STRIPS)
+route = Router(cell, placer)
+strip = placer.strip
+land = rules["V1_a"] / 2 + rules["V1_c"]
+wire = template["tracks"]["Metal2"]["width"]
+# least distance between the centres of two Metal2 wires
+pitch2 = wire + rules["Mn_b"]
+# a gate contact next to a Metal1 column keeps M1.b from it
+clear = 0.5 * template["tracks"]["Metal1"]["width"] + rules["M1_b"] + pad_half
+
+outer, inner = plan.thin_lanes(0.5, 1.0)
+lanes = {"a": (outer, inner), "b": (plan.mirror(outer), plan.mirror(inner))}
+
+
+def track_y(half, key):
+    index = TRACKS[key]
+    return track(template, "Metal3", index if half == "a" else 18 - index)
+
+
+def trunk_y(net):
+    for key, index in TRACKS.items():
+        if key == net:
+            return track(template, "Metal3", index)
+    for lower, upper in MIRROR.items():
+        if upper == net:
+            return track(template, "Metal3", 18 - TRACKS[lower])
+    raise KeyError(net)
+
+
+trunks = {}
+
+
+def reach(net, x):
+    trunks.setdefault(net, []).append(x)
+
+
+# clock: CLK pin at the lower left, ck through M1 and M3 in the lower row, ckb through M5,
+# M7 and M9 in the upper
+x_inverter = 1.2
+lower = Rows(placer, *plan.thin_rows(x_inverter))
+upper = Rows(placer, *plan.thin_rows(0.3, True))
+lower.column("M2", "M1")
+lower.column("M4", "M3")
+upper.column("M6", "M5")
+upper.column("M8", "M7")
+upper.column("M10", "M9")
+for nmos, pmos in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
+    route.column_gates(placer[nmos], placer[pmos])
+for nmos, pmos in (("M1", "M2"),):
+    route.column_strips(placer[nmos], placer[pmos], 1)
+for nmos, pmos in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
+    route.column_strips(placer[nmos], placer[pmos], 1)
+
+# latch columns: the clocked inverters keep room for their clock stubs on either side, the
+# stub between them being shared
+start = max(placer["M10"].box.right, placer["M4"].box.right) + rules["Act_b"]
+columns = {}
+x = start + 0.26
+gaps = {"x1": 0.52, "x2": 0.46}
+for column, kind, width, fingers in LATCH:
+    if kind == "pmos":
+        continue
+    columns[column] = x
+    x += placer.measure(f"{column}n_a").width() + gaps.get(column, rules["Act_b"])
+for half in ("a", "b"):
+    pmos_row, nmos_row = plan.thin_rows(0, half == "b")
+    for column, x in columns.items():
+        for kind, row in (("n", nmos_row), ("p", pmos_row)):
+            placer.place(f"{column}{kind}_{half}", x, bottom=row.bottom, top=row.top)
+cell.width = sites(template, max(device.box.right for device in placer.placed.values())
+                   + rules["Act_b"] / 2 + 0.3)
+route.rails()
+
+if globals().get("report"):
+    for name, device in sorted(placer.placed.items(), key=lambda item: item[1].box.left):
+        print(f"{name:8s} {device.box} strips {[round(center(s), 3) for s in device.strips]} "
+              f"gates {[round(center(g), 3) for g in device.gates]}")
+
+
+def poly_join(nmos, pmos, finger):
+    gate_n, gate_p = placer[nmos].gates[finger], placer[pmos].gates[finger]
+    low, high = sorted((gate_n, gate_p), key=lambda box: box.center().y)
+    cell.rect("GatPoly", low.left, low.top, low.right, high.bottom)
+
+
+def shifted_pad(name, finger, y, x):
+    """Contact on a finger at height y, carried on a poly bar to x."""
+    gate = placer[name].gates[finger]
+    cell.rect("GatPoly", min(gate.left, x - pad_half), y - pad_half,
+              max(gate.right, x + pad_half), y + pad_half)
+    if y + pad_half > gate.top:
+        cell.rect("GatPoly", gate.left, gate.top, gate.right, y + pad_half)
+    if y - pad_half < gate.bottom:
+        cell.rect("GatPoly", gate.left, y - pad_half, gate.right, gate.bottom)
+    cell.poly_contact(x, y)
+
+
+def stub(x, y, net, up=None):
+    route.land(x, y, trunk_y(net), up=up)
+    reach(net, x)
+
+
+for half, nets in ROWS.items():
+    outer_y, inner_y = lanes[half]
+    upper_row = half == "b"
+    for column in ("x1", "x2"):
+        output, data = nets[column]
+        nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
+        n, p = placer[nmos], placer[pmos]
+
+        # output strips at both ends joined on Metal2, landed on the output's trunk
+        for index in (0, 4):
+            x_out = center(n.strips[index])
+            y_n, y_p = n.strips[index].center().y, p.strips[index].center().y
+            route.via1(x_out, y_n)
+            route.via1(x_out, y_p)
+            cell.wire("Metal2", x_out, y_n, x_out, y_p)
+            route.via2(x_out, trunk_y(output))
+            reach(output, x_out)
+
+        # clock contacts run out along their lanes to the clock stubs on either side
+        for finger, strip_index, side in ((0, 0, -1), (3, 4, 1)):
+            x_clock = center(n.strips[strip_index]) + side * pitch2
+            for device, y, net, key in ((nmos, outer_y, nets["clock_n"], "clock_n"),
+                                        (pmos, inner_y, nets["clock_p"], "clock_p")):
+                gx, _ = route.finger_pad(device, finger, y)
+                cell.rect("Metal1", x_clock - side * land, y - pad_half, gx, y + pad_half)
+                route.land(x_clock, y, track_y(half, key))
+                reach(net, x_clock)
+
+        # data fingers joined through both lanes and to each other in the inner lane; the
+        # contact stands left of the middle strip in the lower row and right of it in the
+        # upper, so that the two rows' stubs pass each other
+        for finger in (1, 2):
+            poly_join(nmos, pmos, finger)
+        middle = center(n.strips[2])
+        x_data = middle + (0.5 if upper_row else -0.5) * pitch2
+        gates = p.gates[1], p.gates[2]
+        cell.rect("GatPoly", gates[0].left, inner_y - pad_half, gates[1].right,
+                  inner_y + pad_half)
+        for gate in gates:
+            if inner_y + pad_half > gate.top:
+                cell.rect("GatPoly", gate.left, gate.top, gate.right, inner_y + pad_half)
+            if inner_y - pad_half < gate.bottom:
+                cell.rect("GatPoly", gate.left, inner_y - pad_half, gate.right, gate.bottom)
+        cell.poly_contact(x_data, inner_y)
+        stub(x_data, inner_y, data)
+
+    # keepers: input contact left of the output column, output landed in the PMOS
+    for column in ("k1", "k2"):
+        source, output = nets[column]
+        nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
+        route.column_gates(placer[nmos], placer[pmos])
+        route.column_strips(placer[nmos], placer[pmos], 1)
+        x_out = center(placer[nmos].strips[1])
+        x_in = x_out - clear
+        route.finger_pad(pmos, 0, inner_y, x_in)
+        stub(x_in, inner_y, source)
+        y_p = placer[pmos].strips[1].center().y
+        stub(x_out, y_p, output)
+
+    # output inverters: gate contact in the inner lane, pin in the outer lane
+    for column in ("o1", "o2"):
+        source, output = nets[column]
+        nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
+        route.column_gates(placer[nmos], placer[pmos])
+        route.column_strips(placer[nmos], placer[pmos], 1)
+        x_out = center(placer[nmos].strips[1])
+        x_in = x_out - clear
+        route.gate_pad(pmos, inner_y, x_in)
+        stub(x_in, inner_y, source)
+        n = placer[nmos]
+        route.pin(output, outer_y, n.strips[0].left, n.strips[2].right)
+
+# trunks of the latch nodes and clocks in both bands
+for net, xs in trunks.items():
+    if net in ("ck", "ckb"):
+        continue
+    route.trunk(trunk_y(net), xs)
+
+# clock generator wiring
+outer_y, inner_y = lanes["a"]
+upper_outer, upper_inner = lanes["b"]
+
+# CLK: M1's gate contact at the left of its output column, the pin along the lower outer lane,
+# and a riser to M5's gate in the upper inner lane
+x_m1 = center(placer["M1"].strips[1]) - clear
+route.gate_pad("M2", outer_y, x_m1)
+x_riser = center(placer["M5"].strips[1]) - clear
+route.gate_pad("M6", upper_inner, x_riser)
+route.riser(x_riser, (outer_y, upper_inner), ())
+route.pin("CLK", outer_y, x_riser - pad_half, x_m1 + pad_half)
+
+# n0, na, nb: each output column to the next gate, M1.b left of that gate's output column
+for source, target, y in (("M1", "M4", outer_y), ("M5", "M8", upper_outer),
+                          ("M7", "M10", upper_outer)):
+    x_gate = center(placer[target].strips[1]) - clear
+    route.gate_pad(target, y, x_gate)
+    cell.rect("Metal1", center(placer[source].strips[1]), y - pad_half, x_gate, y + pad_half)
+
+# ck from M3's column and ckb from M9's column, each on a riser across both bands' trunks
+clock_tracks = {"ck": (track_y("a", "clock_n"), track_y("b", "clock_p")),
+                "ckb": (track_y("a", "clock_p"), track_y("b", "clock_n"))}
+for net, source in (("ck", "M4"), ("ckb", "M10")):
+    x = center(placer[source].strips[1])
+    y = placer[source].strips[1].center().y
+    low, high = clock_tracks[net]
+    route.riser(x, (y,), (low, high))
+    for t in (low, high):
+        route.trunk(t, trunks[net] + [x])
+
+frame.frame(cell)
+frame.close(cell)
+route.check_pins()
+
+if globals().get("report"):
+    for net, box in route.pins.items():
+        print(net, box, "free Metal2 tracks", route.free_tracks(box))
+    print("width", cell.width)
+
+cell.write(globals().get("output", f"build/gds/{CELL}.gds"))
