@@ -57,6 +57,10 @@ CELLS = {
         pins={"A": Pin("input", "VDD"), "ISO": Pin("input", "VDD"),
               "X": Pin("output", "VDD", "A & !ISO")},
         isolation=("ISO", "A")),
+    "duq_nor25_1": Cell(
+        name="duq_nor25_1", drive=1, supplies=("VDD", "VSS"),
+        pins={"A": Pin("input", "VDD"), "B": Pin("input", "VDD"),
+              "Y": Pin("output", "VDD", "!(A | B)")}),
 }
 
 

@@ -23,6 +23,11 @@ def test_nor_is_negative_with_the_other_input_low(inputs):
                                                 "B": ("negative_unate", [{"A": 0}])}
 
 
+def test_library_nor25_falls_on_either_input():
+    assert _senses(library.cell("duq_nor25_1")) == {"A": ("negative_unate", [{"B": 0}]),
+                                                    "B": ("negative_unate", [{"A": 0}])}
+
+
 def test_isolation_and_gate_sensitises_each_input():
     senses = _senses(_cell("A&!ISO", ["A", "ISO"]))
     assert senses == {"A": ("positive_unate", [{"ISO": 0}]),

@@ -18,7 +18,7 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 | duq_isolo_1 | isolation, output held low | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
 | duq_isohi_1 | isolation, output held high | VDD, VSS | planned |
 | duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | planned |
-| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | planned |
+| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
 
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
 the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The

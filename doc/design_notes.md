@@ -448,3 +448,143 @@ script stops if a pin has fewer (duqshift/route.py, Router.check_pins). The firs
 was 6 sites wide and left no free track on any pin, because its own risers and jumpers lay over
 them. At 6 sites each lane between the NMOS and PMOS has three usable tracks, which is not
 enough for six free crossings and the riser landings, so the cell grew by one site.
+
+## duq_nor25_1
+
+duq_nor25_1 is the NOR2 that cuts two adjacent quadrature phases of the divider into one 25%
+phase. It has thin-oxide devices only, on VDD.
+
+| Port | Direction | Level |
+|---|---|---|
+| A | input | VDD |
+| B | input | VDD |
+| Y | output, Y = !(A \| B) | VDD |
+| VDD | supply | 1.2 V |
+| VSS | ground | |
+
+![duq_nor25_1 schematic](pictures/duq_nor25_1_schematic.svg)
+
+The cell is two NOR halves in parallel, one in each row. Each half has a 0.37 um NMOS on each
+input and a stack of two 1.15 um PMOS, all 0.13 um long, 8 devices in all. The lower stack has
+A next to VDD (M3) and B next to Y (M4), and the upper stack has them the other way round (M7 on
+B, M8 on A). When one input falls with the other low, Y rises through one stack whose inner node
+sits at VDD and one whose inner node starts at 0 V, whichever input it was, so A and B see the
+same devices and the rising delay does not depend on which input fell last. Each input drives
+0.74 um of NMOS, as in sg13g2_nor2_1, and 2.3 um of PMOS.
+
+### Sizing runs
+
+Four of these cells make the four phases, and each phase ends on a rising input and the next
+begins on a falling one, so the phases separate at mid-swing by d, the rising delay of Y minus
+its falling delay. We measured d on one input at a time with the other held low, in ngspice 45
+with the kit's models, each edge a straight 50 ps ramp (0 to 100%) and 10 fF on Y. The schematic
+runs use the exported CDL, which carries no drain areas, and the extracted runs use the netlist
+of `signoff extract` of the drawn variant. The widths are those of each device, NMOS / PMOS. The
+input capacitance is the charge drawn from the input source over a rising edge at tt, divided by
+VDD.
+
+| NMOS / PMOS (um) | Netlist | d of A / B, tt (ps) | d of A / B, ss (ps) | A rise / fall, tt (ps) | A rise / fall, ss (ps) | C(A) / C(B) (fF) |
+|---|---|---|---|---|---|---|
+| 0.30 / 1.12 | schematic | -3.70 / -3.70 | -11.43 / -11.43 | 59.8 / 63.5 | 88.3 / 99.7 | 5.35 / 5.35 |
+| 0.37 / 0.85 | schematic | 19.59 / 19.59 | 27.72 / 27.72 | 72.0 / 52.4 | 107.7 / 80.0 | 4.70 / 4.70 |
+| 0.37 / 0.85 | extracted | 24.65 / 23.95 | 35.61 / 34.45 | 83.5 / 58.8 | 127.1 / 91.4 | 6.55 / 5.84 |
+| 0.37 / 1.0 | schematic | 10.92 / 10.92 | 13.64 / 13.64 | 65.1 / 54.2 | 96.8 / 83.1 | 5.24 / 5.24 |
+| 0.37 / 1.0 | extracted | 14.42 / 13.99 | 18.96 / 18.27 | 74.9 / 60.5 | 113.3 / 94.3 | 6.98 / 6.32 |
+| 0.37 / 1.12 | schematic | 5.32 / 5.32 | 4.52 / 4.52 | 60.9 / 55.6 | 90.2 / 85.7 | 5.67 / 5.67 |
+| 0.37 / 1.12, first layout | extracted | 7.42 / 6.49 | 7.78 / 6.58 | 67.2 / 59.8 | 101.1 / 93.3 | 7.64 / 6.04 |
+| 0.37 / 1.12 | extracted | 7.91 / 7.64 | 8.35 / 7.92 | 69.8 / 61.8 | 105.1 / 96.8 | 7.37 / 6.74 |
+| 0.37 / 1.15, drawn | schematic | 4.05 / 4.05 | 2.46 / 2.46 | 60.0 / 56.0 | 88.7 / 86.3 | 5.77 / 5.77 |
+| 0.37 / 1.15, drawn | extracted | 6.46 / 6.21 | 5.97 / 5.60 | 68.7 / 62.2 | 103.4 / 97.4 | 7.47 / 6.85 |
+| 0.37 / 1.16 | schematic | 3.64 / 3.64 | 1.79 / 1.79 | 59.7 / 56.1 | 88.3 / 86.5 | 5.81 / 5.81 |
+| 0.37 / 1.16 | extracted | 5.99 / 5.75 | 5.20 / 4.84 | 68.3 / 62.3 | 102.8 / 97.6 | 7.51 / 6.89 |
+| 0.37 / 1.2 | schematic | 2.05 / 2.05 | -0.82 / -0.82 | 58.6 / 56.6 | 86.5 / 87.3 | 5.95 / 5.95 |
+| 0.37 / 1.2 | extracted | 4.16 / 3.96 | 2.21 / 1.92 | 67.0 / 62.8 | 100.7 / 98.5 | 7.67 / 7.05 |
+| 0.37 / 1.3 | schematic | -1.64 / -1.64 | -6.84 / -6.84 | 56.1 / 57.8 | 82.6 / 89.4 | 6.31 / 6.31 |
+| 0.40 / 1.2 | schematic | 5.31 / 5.31 | 4.92 / 4.92 | 59.1 / 53.8 | 87.3 / 82.3 | 6.09 / 6.09 |
+| 0.40 / 1.24 | schematic | 3.81 / 3.81 | 2.47 / 2.47 | 58.0 / 54.2 | 85.6 / 83.1 | 6.23 / 6.23 |
+| 0.40 / 1.24 | extracted | 6.14 / 5.91 | 5.93 / 5.58 | 66.3 / 60.2 | 99.7 / 93.7 | 8.00 / 7.39 |
+| 0.40 / 1.26 | schematic | 3.08 / 3.08 | 1.29 / 1.29 | 57.5 / 54.4 | 84.8 / 83.5 | 6.30 / 6.30 |
+| 0.40 / 1.26 | extracted | 5.33 / 5.11 | 4.59 / 4.26 | 65.8 / 60.5 | 98.9 / 94.3 | 8.13 / 7.50 |
+| 0.42 / 1.26 | schematic | 5.09 / 5.09 | 4.81 / 4.81 | 57.8 / 52.7 | 85.3 / 80.5 | 6.39 / 6.39 |
+| 0.45 / 1.23 | schematic | 8.92 / 8.92 | 11.38 / 11.38 | 59.0 / 50.1 | 87.2 / 75.8 | 6.42 / 6.42 |
+
+d follows the ratio of PMOS to NMOS width. Near the drawn sizes extraction adds 2 to 4 ps to it,
+more at ss, because it lengthens the rising delay more than the falling one (8.6 against 6.2 ps
+at tt for the drawn sizes). On the extracted netlists d falls by about 47 ps per um of PMOS at
+tt and 77 ps per um at ss. We drew 0.37 / 1.15 um, which gives 6.2 to 6.5 ps at tt and 5.6 to
+6.0 ps at ss. The 0.40 um NMOS with 1.24 um PMOS gives the same d and a falling delay 2 ps
+shorter, for 7% more input load. Each row holds an NMOS and a PMOS finger with two Metal1 lanes
+between them, which leaves room for at most 1.68 um of both together, so a 0.42 um NMOS cannot
+have the PMOS that its d asks for.
+
+In the first drawn layout the Y riser stood on the track next to A's riser only. A then coupled
+0.97 fF to Y against 0.09 fF for B, and A's delays were 4 ps longer than B's. With the Y riser
+between the two risers (the drawn cell) A couples 1.13 fF to Y and B 0.80 fF, and A is about
+1 ps slower than B on both edges. A carries 2.35 fF of wiring against 2.01 fF for B, because its
+riser starts in the outer lane.
+
+On the same bench, with both cells extracted, the falling drive nearly matches sg13g2_nor2_1
+and the rising drive is twice as strong. The falling delay is 15 ps longer at 10 fF while its
+slope is within 5% of the kit's, so the difference lies in the cell's own load on Y and the
+wider PMOS that the input turns off, not in its drive.
+
+| Cell, tt | A to Y rise / fall at 10 fF (ps) | Rise / fall slope from 10 to 40 fF (ps/fF) | C(A) in Liberty (fF) |
+|---|---|---|---|
+| duq_nor25_1 | 68.7 / 62.2 | 2.83 / 2.31 | 7.48 |
+| sg13g2_nor2_1 | 94.4 / 46.9 | 5.76 / 2.21 | 3.04 |
+
+In the Liberty built with this cell, at an input slew of 0.3294 ns and 64.8 fF on Y, A to Y takes
+324.6 / 323.2 ps (rise / fall) at tt and 454.7 / 448.6 ps at ss, against 528.9 / 343.8 and
+774.1 / 469.1 ps for sg13g2_nor2_1 in the kit's Liberty.
+
+### Driven by an inverter
+
+The ramp is an ideal source. In the quad bench each divider output drives one input of two NOR
+gates through a buffer of about sg13g2_inv_1 size, and d then comes out much smaller. We drove A
+of one extracted cell and B of another from one kit inverter, itself driven by a 50 ps ramp, with
+the other inputs low and 10 fF on each Y. The edge is the driver's output from 20% to 80% at tt,
+where the 50 ps ramp has 30 ps.
+
+| PMOS (um) | Driver | Driver's rise / fall, tt (ps) | d of A / B, tt (ps) | d of A / B, ss (ps) |
+|---|---|---|---|---|
+| 1.15, drawn | 50 ps ramp | 30 / 30 | 6.46 / 6.21 | 5.97 / 5.60 |
+| 1.15, drawn | sg13g2_inv_1 | 50.5 / 36.9 | -9.21 / -9.38 | -18.06 / -18.27 |
+| 1.15, drawn | sg13g2_inv_2 | 26.2 / 19.4 | -1.51 / -1.76 | -6.75 / -7.08 |
+| 1.15, drawn | sg13g2_inv_4 | 16.7 / 12.8 | 2.73 / 2.44 | -0.68 / -1.08 |
+| 1.0 | sg13g2_inv_1 | 47.2 / 34.3 | -0.24 / -0.58 | -3.79 / -4.28 |
+| 1.0 | sg13g2_inv_2 | 24.8 / 18.3 | 7.13 / 6.68 | 7.12 / 6.46 |
+| 0.85 | sg13g2_inv_1 | 44.3 / 32.0 | 10.94 / 10.33 | 14.05 / 13.12 |
+| 0.85 | sg13g2_inv_2 | 23.6 / 17.4 | 18.04 / 17.28 | 24.64 / 23.48 |
+
+The inverter's rise is slower than its fall, which lengthens the NOR's falling delay, but the
+edge rate alone does not explain the drop: sg13g2_inv_4, whose edges are faster than the ramp,
+still takes 3.7 ps off d at tt and 6.7 ps at ss. With the drawn sizes and inv_1 buffers the
+phases would overlap. The size therefore depends on the divider's output buffers. With buffers
+of sg13g2_inv_2 size, 1.0 um PMOS gives 7 ps at both corners, and with sg13g2_inv_1 the PMOS for
+a d of a few ps lies between 0.85 and 1.0 um. The cell keeps the sizes that meet the ramp figure
+until the divider is drawn and the quad bench runs both together.
+
+The specification's corners are tt and ss. At the corners of make corners, on the ramp bench and
+the extracted netlist, d of A is 1.5 ps at ff and -40 C, -1.6 ps at ff and 125 C, -11.3 and
+-14.4 ps at sf, 12.8 and 11.9 ps at fs (-40 and 125 C), and 8.9 ps at ss and -40 C. It follows
+the N to P skew, as the rise and fall of any static NOR do.
+
+### Layout
+
+![duq_nor25_1](pictures/duq_nor25_1.png)
+
+The cell is 2.88 um wide (6 sites), 21.77 um2 against 7.26 um2 for sg13g2_nor2_1 (1.92 x 3.78
+um). Each row holds one column, a two-finger NMOS under the two-finger PMOS stack on the same two
+poly stripes, and the upper row is the lower one mirrored about the VDD rail with A and B
+exchanged. The A pin lies in the lower row's outer lane and the B pin in its inner lane. Both
+risers end on the gate contacts in the upper row's inner lane, where A runs on Metal1 under the
+Y riser to its own. Y crosses the rail on a Metal2 riser over the Y drains of both stacks, the
+lower NMOS drains join it on a Metal2 jumper, and the upper ones run onto the Y pin in the upper
+row's outer lane. The Y riser meets the jumper on Metal2 alone, because a via of its own beside
+the jumper's would merge with it (V1.a).
+
+The pins have three (A), two (B) and four (Y) free Metal2 tracks. Y crosses every lane on a
+track of its own, each pin needs two more tracks in one lane, and each input needs a riser end in
+each row. At 5 sites a lane has four usable tracks, which leaves no lane for the third pin, so
+the cell is 6 sites wide although its devices would fit in 5. It is clean in drc, lvs and
+abutment (`signoff run --only drawn`) and in `make abut-flipped`.
