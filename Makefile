@@ -1,8 +1,9 @@
 # duqshift: double-height level shifters, isolation cells and a quadrature clock for IHP SG13G2
 
 CELLS := duq_lsup_1 duq_lsdn_1 duq_isolo_1
-# kit buffers that the toggle benches run beside the shifters
-REFERENCES := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4
+# kit cells that the benches run beside ours: buffers beside the shifters, a flip-flop
+# beside the divider
+REFERENCES := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_dfrbp_1
 # the specification's CI corners, whose Liberty files signoff reads
 CORNERS := tt ss
 

@@ -26,7 +26,10 @@ Plan review
      - high
      - Differential static latches that write both nodes at once, four identical output
        buffers, and a quad bench that prints the skew within each output pair.
-     - Waits for duq_div2q_1 and the quad bench (pending rows quad_*).
+     - The quad bench (duqshift/quad.py) prints pair_a_skew_ps and pair_b_skew_ps, and
+       tests/test_quad.py runs it on a divider of single-ended latches
+       (tests/cases/quad_single_ended.spice), which reads 17.6 degrees at tt and must read 6 to
+       20. The quad rows wait for duq_div2q_1 and duq_nor25_1 (pending rows quad_*).
    * - 2
      - A thin NMOS behind a thick cascode gives no more current than the thick NMOS alone, so
        the planned sizing was about ten times optimistic.

@@ -59,14 +59,14 @@ def crossings(times, values, level):
     return found
 
 
-def _first(edges, direction, after):
+def first(edges, direction, after):
     for time, sense in edges:
         if sense == direction and time > after:
             return time
     return None
 
 
-def _span(times, values, start, end):
+def span(times, values, start, end):
     inside = (times >= start) & (times <= end)
     if not inside.any():
         return values[numpy.searchsorted(times, start) - 1:][:1]
@@ -86,12 +86,12 @@ def judge(times, a, x, vin, vout, mhz, duty_limit, settle=SETTLE_CYCLES,
     duties, rise_delays, fall_delays = [], [], []
     for cycle in range(settle, settle + judged):
         start, following = rises[cycle], rises[cycle + 1]
-        fall = _first(inputs, -1, start)
+        fall = first(inputs, -1, start)
         if fall is None or fall > following:
             raise ToggleError(f"{mhz:g} MHz: cycle {cycle} of the input has no falling edge")
-        rise_out = _first(outputs, 1, start)
-        fall_out = _first(outputs, -1, fall)
-        next_out = _first(outputs, 1, following)
+        rise_out = first(outputs, 1, start)
+        fall_out = first(outputs, -1, fall)
+        next_out = first(outputs, 1, following)
         if rise_out is None or rise_out >= start + period:
             return Point(mhz, False, f"cycle {cycle}: X does not rise within a period")
         if fall_out is None or fall_out >= fall + period:
@@ -101,8 +101,8 @@ def judge(times, a, x, vin, vout, mhz, duty_limit, settle=SETTLE_CYCLES,
         between = [edge for edge in outputs if rise_out <= edge[0] < next_out]
         if between != [(rise_out, 1), (fall_out, -1)]:
             return Point(mhz, False, f"cycle {cycle}: X has {len(between)} edges in one cycle")
-        high = _span(times, x, rise_out, fall_out).max()
-        low = _span(times, x, fall_out, next_out).min()
+        high = span(times, x, rise_out, fall_out).max()
+        low = span(times, x, fall_out, next_out).min()
         if high < SWING_HIGH * vout:
             return Point(mhz, False, f"cycle {cycle}: X peaks at {100 * high / vout:.1f}%")
         if low > SWING_LOW * vout:
@@ -131,11 +131,11 @@ def paired(point, lowest):
     return point
 
 
-def rate(points):
+def rate(points, grid=GRID_MHZ):
     """Highest grid point that passes together with every grid point below it."""
     judged = {point.mhz: point for point in points}
     best = 0
-    for mhz in GRID_MHZ:
+    for mhz in grid:
         if mhz not in judged:
             raise ToggleError(f"grid point {mhz} MHz was not judged")
         if not judged[mhz].passed:
@@ -318,7 +318,7 @@ def scan(bench, log):
     return points
 
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if value is None or value == "":
         raise ToggleError(f"{name} is not set")
@@ -338,14 +338,14 @@ def main():
         else:
             cell = library.kit_cell(args.cell)
         limit = duty_limit(args.specification, args.duty_row, args.cell)
-        netlist = _environment("SIGNOFF_NETLIST")
-        folder = _environment("SIGNOFF_DIR")
+        netlist = environment("SIGNOFF_NETLIST")
+        folder = environment("SIGNOFF_DIR")
         bench = Bench(cell, characterise.subckt_ports(netlist, cell.name),
-                      os.path.abspath(_environment("SIGNOFF_HEADER")), os.path.abspath(netlist),
-                      folder, float(_environment("SIGNOFF_VDD")),
-                      float(_environment("SIGNOFF_VDDH")),
-                      1e-12 * float(_environment("SIGNOFF_RAMP_PS")),
-                      1e-15 * float(_environment("SIGNOFF_UNIT_LOAD_FF")) * cell.drive, limit)
+                      os.path.abspath(environment("SIGNOFF_HEADER")), os.path.abspath(netlist),
+                      folder, float(environment("SIGNOFF_VDD")),
+                      float(environment("SIGNOFF_VDDH")),
+                      1e-12 * float(environment("SIGNOFF_RAMP_PS")),
+                      1e-15 * float(environment("SIGNOFF_UNIT_LOAD_FF")) * cell.drive, limit)
         with open(os.path.join(folder, "grid.txt"), "w") as log:
             points = scan(bench, log)
             fmax = rate(points)

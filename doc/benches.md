@@ -1,8 +1,8 @@
 # Benches
 
-Three rows of the specification are judged by benches of our own: the toggle rate of each
-shifter, the terminal voltages of every device, and the own check that every gate on a net that
-can reach 3.3 V is thick. signoff runs them as command benches on the netlists that it extracts,
+Five groups of rows of the specification are judged by benches of our own: the toggle rate of
+each shifter, the quadrature phases, the rate of the divider, the terminal voltages of every
+device, and the own check that every gate on a net that can reach 3.3 V is thick. signoff runs them as command benches on the netlists that it extracts,
 and passes the corner, the supplies and the parameters of the specification (ramp_ps,
 unit_load_ff) in the environment. Each run works in its own folder with one ngspice process at a
 time on one thread.
@@ -10,6 +10,8 @@ time on one thread.
 | Bench | Module | Cells | Prints |
 |---|---|---|---|
 | toggle_CELL | duqshift/toggle.py | duq_lsup_1, duq_lsdn_1, sg13g2_buf_1, _2, _4 | fmax_mhz, duty_error_pct, delay_rise_ps, delay_fall_ps, skew_ps, min_pulse_ps |
+| quad | duqshift/quad.py | duq_div2q_1, duq_nor25_1 | each phase's position, spacing, width, gap and NOR d, pair_a_skew_ps, pair_b_skew_ps, nor_d_ps, phase_error_deg, width_error_pct, gap_min_ps |
+| div2q_fmax | duqshift/divider.py | duq_div2q_1, sg13g2_dfrbp_1 | clk_max_mhz, reference_clk_max_mhz |
 | soa | duqshift/soa.py | duq_lsup_1, duq_lsdn_1 | lsup_1_lv_max_v, lsup_1_hv_share, and the same for lsdn_1 |
 | hvgate | duqshift/hvgate.py | duq_lsup_1, duq_lsdn_1 | duq_lsup_1, duq_lsdn_1 (count of offenders) |
 
@@ -109,6 +111,138 @@ falling one. The others stop on the swing or on an edge that comes a period late
 ![duq_lsup_1 at 1100 MHz](pictures/toggle_duq_lsup_1.svg)
 
 The picture shows the four judged cycles of duq_lsup_1 at 1100 MHz and tt, with X's thresholds.
+
+## Quadrature phases (quad)
+
+One deck holds duq_div2q_1 and four duq_nor25_1 on adjacent pairs of its outputs, each NOR
+output loaded with unit_load_ff (10 fF). CLK is an ideal square wave at quad_clk_mhz (2000 MHz)
+with ramp_ps edges and exactly 50% duty at mid-swing, so the outputs have a period T of 1 ns and
+each phase is ideally 250 ps wide. The ring has no reset, so the deck starts it from iqa = iqb =
+0 with .ic on the instance's nets (xdut.iqa, iqa_n, iqb, iqb_n). ngspice only warns about an
+.ic on a net that does not exist, so the bench stops when its log shows that warning, and the
+drawn cell must keep those four net names. 4 output periods are let pass and the next 4 are
+judged. The largest time step is T/200 (5 ps).
+
+Phase k is the NOR of the outputs at 90 (k + 1) and 90 (k + 2) degrees, so it starts when
+Q(90 k) rises and its complement falls, and it ends when the next output rises.
+
+| Phase | NOR of | Starts on the fall of | Ends on the rise of | Ideal position |
+|---|---|---|---|---|
+| ph0 | Q90, Q180 | Q180 | Q90 | 0 degrees |
+| ph1 | Q180, Q270 | Q270 | Q180 | 90 degrees |
+| ph2 | Q270, Q0 | Q0 | Q270 | 180 degrees |
+| ph3 | Q0, Q90 | Q90 | Q0 | 270 degrees |
+
+Every time is a crossing of VDD/2, and a judged period runs from one rise of ph0 to the next.
+
+| Figure | Definition | Over the judged periods |
+|---|---|---|
+| phK_position_deg | rise of phase K after the rise of ph0, in degrees of T | mean |
+| phK_spacing_deg | rise of the next phase (ph0 of the next period after ph3) after the rise of phase K, in degrees of T | farthest from 90 |
+| phK_width_pct | fall of phase K after its rise, in percent of T | farthest from 25 |
+| phK_gap_ps | rise of the next phase after the fall of phase K (negative for an overlap) | least |
+| phK_nor_d_ps | rise delay of the NOR, from the fall of the output that starts the phase, less its fall delay, from the rise of the output that ends it | least |
+| pair_a_skew_ps, pair_b_skew_ps | rise less fall of the two outputs of latch A (Q0, Q180) or latch B (Q90, Q270) that switch on the same CLK edge | largest magnitude |
+| nor_d_ps | least phK_nor_d_ps | |
+| phase_error_deg | largest distance of a spacing from 90 degrees | |
+| width_error_pct | largest distance of a width from 25%, in points of T | |
+| gap_min_ps | least gap | |
+
+We take the phase error from the spacing of consecutive phases, so a phase that comes x degrees
+late reads x, and so do the two late phases of a single-ended latch whose complement is x
+degrees late. The spacing of Q0 and Q90 follows the high time of CLK, and one point of input
+duty error moves it by 1.8 degrees. An error against a grid fitted to all four phases would read
+3x/4 and x/2 in those two cases.
+
+The gap after a phase is about its NOR's d less the skew of the latch pair that ends it and
+starts the next phase, because that pair's outputs switch on the same CLK edge. The figures of
+one run can be checked against each other this way (ph0 at tt below: -29.97 + 15.51 = -14.46
+against a gap of -14.40 ps).
+
+The bench stops with an error, and prints no figure, when ph0 rises fewer than 5 times after
+settling or not once a period (within T/8), when a phase does not rise and then fall exactly once
+in a period-long window that starts T/8 before its ideal rise, when a phase edge has no edge of
+the output that causes it within 90 degrees before, when an output does not rise and fall 4 times
+each in the judged periods, when the complement of a pair does not switch within 45 degrees of
+its partner, or when a phase or output does not come above 90% and below 10% of VDD between its
+edges.
+
+The mismatch row (quad_phase_mismatch, 30 samples at tt) runs the same command once per
+sample. signoff then writes a header that selects the kit's mismatch sections (mos_tt_mismatch)
+with the sample's seed (.option seed), and the bench includes that header as it is.
+
+### Checks of the method
+
+Time step. The runs at tt and ss on the stand-in netlists were repeated at T/5000. The phase
+error moved by 0.005 and 0.014 degrees, the width error by 0.010 and 0.021 points, and the least
+gap and the pair skews by at most 0.18 ps. With 8 periods let pass instead of 4 (both at T/500),
+the phase error at ss moved by 0.06 degrees, and with 2 (both at T/100) by 0.4 degrees.
+
+Hand calculation. tests/test_quad.py gives one set of edge times with their spacings, widths and
+gaps worked out by hand in its comments, and the measured figures agree within 0.01 degrees,
+0.01 points and 0.05 ps. Its synthetic waveforms also hold the worst phase, width, gap and pair
+skew in both orders, the three limits of the specification from just inside and just past, and
+every error above.
+
+Single-ended latches. tests/cases/quad_single_ended.spice is a duq_div2q_1 made of plain static
+latches (a clocked inverter into the storage node, an inverter for its complement and a clocked
+feedback inverter) with the clock and output stages of the stand-in. At tt the bench reads 17.6
+degrees of phase error, 10.8 points of width error and pair skews of 54 and 34 ps, where the
+design review expected 11 to 16 degrees from the complement's inverter. The differential
+stand-in with the same clock and output stages reads 5.70 degrees.
+
+### Results
+
+The cells are not drawn yet, so these runs are on stand-in schematic netlists of the first
+sizing of both cells (no parasitics), with headers as signoff writes them.
+
+| Run | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) | Time |
+|---|---|---|---|---|---|---|
+| tt | 5.70 | 3.02 | -15.2 | -14.7 / -15.5 | -30.0 | 6.1 s |
+| ss | 19.64 | 4.75 | -102.0 | -70.5 / 32.8 | -43.7 | 6.3 s |
+| tt, mismatch seed 1 | 7.25 | 3.15 | -18.7 | -18.6 / -18.1 | -31.7 | 5.6 s |
+| tt, mismatch seed 2 | 6.51 | 3.36 | -21.9 | -15.3 / -14.8 | -31.6 | 5.8 s |
+| tt, mismatch seed 3 | 6.87 | 3.04 | -17.9 | -15.1 / -21.5 | -33.7 | 6.2 s |
+
+At tt latch B's outputs fall 15.8 ps later after the fall of CLK than latch A's after its rise,
+so the spacings alternate between 95.7 and 84.3 degrees. The NOR's fall delay is 30 ps longer
+than its rise delay, so d is negative and the phases overlap.
+
+## Divider rate (div2q_fmax)
+
+One deck holds duq_div2q_1 and sg13g2_dfrbp_1 wired as a divider by two (Q_N to D, RESET_B
+tied to VDD), both on one CLK, with unit_load_ff on each of their outputs. The divider starts
+from the same .ic as in the quad bench. The grid runs from 1000 to 12000 MHz in steps of 500
+MHz, and every limit of a div2q_fmax row must lie on it (2000 and 6000 MHz do). CLK edges are
+ramp_ps long up to 5 GHz and a quarter of the period above, so that the clock keeps a flat top.
+Each point lets 8 CLK cycles pass and judges the next 8, with a 40th of the CLK period as the
+largest step, four points to one ngspice process, and the scan stops once both circuits have
+failed a point.
+
+A circuit divides correctly at a point when, in the judged cycles, each output crosses VDD/2
+exactly once in each CLK period, comes above 90% and below 10% of VDD between its crossings,
+and, for duq_div2q_1, the outputs rise in the order Q0, Q90, Q180, Q270. The periods run between
+CLK edges of the output's own kind (rising for Q0, Q180 and the flip-flop, falling for Q90 and
+Q270), shifted by the delay that lies furthest from the output's crossings, so that an output
+whose delay nears a period is not counted twice in one period and never in the next. The rate
+of each circuit is the highest grid point that passes together with every point below it, as
+for the toggle rate, and the bench exits with an error when either fails at 1000 MHz.
+
+### Checks of the method and results
+
+The runs below were repeated with a 100th of the period as the largest step, and gave the same
+rates. The synthetic waveforms of tests/test_divider.py hold a missing edge, an output at the
+clock rate, a stuck output, the wrong order, both swing limits and delays near a period, and
+the rate rule with a pass above a failure.
+
+| Run | duq_div2q_1 (MHz) | sg13g2_dfrbp_1 (MHz) | Time |
+|---|---|---|---|
+| tt, stand-in divider | 3000 | 2500 | 22 s |
+| ss, stand-in divider | 1500 | 1500 | 12 s |
+
+Above its rate the stand-in divider does not slow down but stops with iqa and iqa_n both low
+and iqb and iqb_n both high. Each latch then copies that state into the other: started from it,
+the stand-in did not switch once in 10 ns at 2 GHz and tt.
 
 ## Terminal voltages (soa)
 
