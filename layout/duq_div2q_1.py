@@ -2,10 +2,10 @@
 #
 # Latch A fills the lower row and latch B the upper, mirrored about the VDD rail, with their
 # columns at the same x. Left of them stands the clock: ck through two inverters in the lower
-# row and ckb through three in the upper. A clocked inverter is one two-finger column, clock
-# finger next to its output strip and data finger next to the supply. Its output strips are
-# joined on Metal2, so that its clock contacts can run out along the lanes on Metal1 to a stub
-# left of the column. Every node has a Metal3 trunk in its own row's band, and the data
+# row and ckb through three in the upper. A clocked inverter is one four-finger column of two
+# half stacks, its output strips at both ends and clock fingers next to them. The output
+# strips are joined on Metal2, so that the clock contacts can run out along the lanes on
+# Metal1 to stubs beside the column. Every node has a Metal3 trunk in its own row's band, and the data
 # contacts reach the other row's trunks on Metal2 stubs.
 
 import os
@@ -184,7 +184,7 @@ for half, nets in ROWS.items():
     outer_y, inner_y = lanes[half]
     upper_row = half == "b"
     for column in ("x1", "x2"):
-        output, data = nets[column]
+        node, data = nets[column]
         nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
         n, p = placer[nmos], placer[pmos]
 
@@ -192,11 +192,17 @@ for half, nets in ROWS.items():
         for index in (0, 4):
             x_out = center(n.strips[index])
             y_n, y_p = n.strips[index].center().y, p.strips[index].center().y
-            route.via1(x_out, y_n)
-            route.via1(x_out, y_p)
+            route.via1(x_out, y_n, grow=True)
+            route.via1(x_out, y_p, grow=True)
             cell.wire("Metal2", x_out, y_n, x_out, y_p)
-            route.via2(x_out, trunk_y(output))
-            reach(output, x_out)
+            route.via2(x_out, trunk_y(node))
+            reach(node, x_out)
+
+        # the short half-stack strips widened to the least Metal1 area
+        side = 0.6 * rules["M1_d"] / n.strips[1].height()
+        for index in (1, 3):
+            box = n.strips[index]
+            cell.rect("Metal1", center(box) - side, box.bottom, center(box) + side, box.top)
 
         # clock contacts run out along their lanes to the clock stubs on either side
         for finger, strip_index, side in ((0, 0, -1), (3, 4, 1)):
@@ -228,7 +234,7 @@ for half, nets in ROWS.items():
 
     # keepers: input contact left of the output column, output landed in the PMOS
     for column in ("k1", "k2"):
-        source, output = nets[column]
+        source, drain = nets[column]
         nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
         route.column_gates(placer[nmos], placer[pmos])
         route.column_strips(placer[nmos], placer[pmos], 1)
@@ -237,11 +243,11 @@ for half, nets in ROWS.items():
         route.finger_pad(pmos, 0, inner_y, x_in)
         stub(x_in, inner_y, source)
         y_p = placer[pmos].strips[1].center().y
-        stub(x_out, y_p, output)
+        stub(x_out, y_p, drain)
 
     # output inverters: gate contact in the inner lane, pin in the outer lane
     for column in ("o1", "o2"):
-        source, output = nets[column]
+        source, drain = nets[column]
         nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
         route.column_gates(placer[nmos], placer[pmos])
         route.column_strips(placer[nmos], placer[pmos], 1)
@@ -250,7 +256,7 @@ for half, nets in ROWS.items():
         route.gate_pad(pmos, inner_y, x_in)
         stub(x_in, inner_y, source)
         n = placer[nmos]
-        route.pin(output, outer_y, n.strips[0].left, n.strips[2].right)
+        route.pin(drain, outer_y, n.strips[0].left, n.strips[2].right)
 
 # trunks of the latch nodes and clocks in both bands
 for net, xs in trunks.items():

@@ -13,9 +13,9 @@ C {devices/opin.sym} 2820 250 0 0 {name=p5 lab=Q270}
 C {devices/iopin.sym} 40 0 0 1 {name=p6 lab=VDD}
 C {devices/iopin.sym} 40 500 0 1 {name=p7 lab=VSS}
 T {clock generator} 0 -100 0 0 0.3 0.3 {}
-T {ck: two inverters} 0 -40 0 0 0.25 0.25 {}
-T {ckb: pass gate, always on, and one inverter} 0 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 180 0 0 {name=M2
+T {ck: two inverters, the first one small} 0 -40 0 0 0.25 0.25 {}
+T {ckb: three inverters} 0 660 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 160 880 0 0 {name=M6
 l=0.13u
 w=1.12u
 ng=2
@@ -23,10 +23,96 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 320 0 0 {name=M1
+C {sg13g2_pr/sg13_lv_nmos.sym} 160 1020 0 0 {name=M5
 l=0.13u
 w=0.74u
 ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 180 700 180 850 {}
+N 180 1050 180 1200 {}
+N 180 910 180 950 {}
+N 180 950 180 990 {}
+N 140 880 140 950 {}
+N 140 950 140 1020 {}
+N 180 880 260 880 {}
+N 260 700 260 880 {}
+N 180 1020 260 1020 {}
+N 260 1020 260 1200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 340 880 0 0 {name=M8
+l=0.13u
+w=1.12u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 1020 0 0 {name=M7
+l=0.13u
+w=0.74u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 360 700 360 850 {}
+N 360 1050 360 1200 {}
+N 360 910 360 950 {}
+N 360 950 360 990 {}
+N 320 880 320 950 {}
+N 320 950 320 1020 {}
+N 360 880 440 880 {}
+N 440 700 440 880 {}
+N 360 1020 440 1020 {}
+N 440 1020 440 1200 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 880 0 0 {name=M10
+l=0.13u
+w=1.12u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 1020 0 0 {name=M9
+l=0.13u
+w=0.74u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 540 700 540 850 {}
+N 540 1050 540 1200 {}
+N 540 910 540 950 {}
+N 540 950 540 990 {}
+N 500 880 500 950 {}
+N 500 950 500 1020 {}
+N 540 880 620 880 {}
+N 620 700 620 880 {}
+N 540 1020 620 1020 {}
+N 620 1020 620 1200 {}
+N 40 950 140 950 {}
+N 180 950 320 950 {}
+N 360 950 500 950 {}
+N 540 950 660 950 {}
+C {devices/lab_pin.sym} 40 950 0 0 {name=l3 sig_type=std_logic lab=CLK}
+C {devices/lab_wire.sym} 250 950 0 0 {name=l6 sig_type=std_logic lab=na}
+C {devices/lab_wire.sym} 430 950 0 0 {name=l4 sig_type=std_logic lab=nb}
+C {devices/lab_pin.sym} 660 950 2 0 {name=l7 sig_type=std_logic lab=ckb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 180 0 0 {name=M2
+l=0.13u
+w=0.45u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 320 0 0 {name=M1
+l=0.13u
+w=0.3u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -49,46 +135,9 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 340 250 0 0 {name=l1 sig_type=std_logic lab=n0}
 C {devices/lab_pin.sym} 600 250 2 0 {name=l2 sig_type=std_logic lab=ck}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 880 0 0 {name=M6
-l=0.13u
-w=0.75u
-ng=1
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 220 1020 0 0 {name=M5
-l=0.13u
-w=0.5u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 40 950 0 0 {name=l3 sig_type=std_logic lab=CLK}
-C {devices/lab_pin.sym} 180 880 0 0 {name=l4 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 180 1020 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 460 880 0 0 {name=M8
-l=0.13u
-w=1.12u
-ng=2
-m=1
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 1020 0 0 {name=M7
-l=0.13u
-w=0.74u
-ng=2
-m=1
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_wire.sym} 340 950 0 0 {name=l6 sig_type=std_logic lab=n1}
-C {devices/lab_pin.sym} 600 950 2 0 {name=l7 sig_type=std_logic lab=ckb}
 T {latch B, open while CLK is low: iqb = !iqa_n, iqb_n = !iqa} 760 -100 0 0 0.3 0.3 {}
 T {clocked inverter to iqb, two half stacks} 760 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 1 {name=M32
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 1 {name=M34
 l=0.13u
 w=0.75u
 ng=1
@@ -96,7 +145,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 1 {name=M31
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 1 {name=M33
 l=0.13u
 w=0.75u
 ng=1
@@ -104,7 +153,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 1 {name=M29
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 1 {name=M31
 l=0.13u
 w=0.37u
 ng=1
@@ -112,7 +161,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 1 {name=M30
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 1 {name=M32
 l=0.13u
 w=0.37u
 ng=1
@@ -122,7 +171,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 880 130 0 0 {name=l8 sig_type=std_logic lab=b1pl}
 C {devices/lab_pin.sym} 880 370 0 0 {name=l9 sig_type=std_logic lab=b1nl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 80 0 0 {name=M36
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 80 0 0 {name=M38
 l=0.13u
 w=0.75u
 ng=1
@@ -130,7 +179,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 180 0 0 {name=M35
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 180 0 0 {name=M37
 l=0.13u
 w=0.75u
 ng=1
@@ -138,7 +187,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 320 0 0 {name=M33
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 320 0 0 {name=M35
 l=0.13u
 w=0.37u
 ng=1
@@ -146,7 +195,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 420 0 0 {name=M34
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 420 0 0 {name=M36
 l=0.13u
 w=0.37u
 ng=1
@@ -161,7 +210,7 @@ C {devices/lab_wire.sym} 990 180 0 0 {name=l13 sig_type=std_logic lab=ck}
 C {devices/lab_wire.sym} 990 320 0 0 {name=l14 sig_type=std_logic lab=ckb}
 C {devices/lab_wire.sym} 990 420 0 0 {name=l15 sig_type=std_logic lab=iqa_n}
 T {keeper} 1240 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 180 0 1 {name=M46
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 180 0 1 {name=M48
 l=0.13u
 w=0.45u
 ng=1
@@ -169,7 +218,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 320 0 1 {name=M45
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 320 0 1 {name=M47
 l=0.13u
 w=0.3u
 ng=1
@@ -179,7 +228,7 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 1210 250 0 0 {name=l16 sig_type=std_logic lab=iqb}
 C {devices/lab_pin.sym} 1400 250 2 0 {name=l17 sig_type=std_logic lab=iqb_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 180 0 0 {name=M48
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 180 0 0 {name=M50
 l=0.13u
 w=0.45u
 ng=1
@@ -187,7 +236,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 320 0 0 {name=M47
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 320 0 0 {name=M49
 l=0.13u
 w=0.3u
 ng=1
@@ -197,7 +246,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l18 sig_type=std_logic lab=iqb}
 T {clocked inverter to iqb_n, two half stacks} 1740 -40 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 80 0 1 {name=M40
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 80 0 1 {name=M42
 l=0.13u
 w=0.75u
 ng=1
@@ -205,7 +254,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 180 0 1 {name=M39
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 180 0 1 {name=M41
 l=0.13u
 w=0.75u
 ng=1
@@ -213,7 +262,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 320 0 1 {name=M37
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 320 0 1 {name=M39
 l=0.13u
 w=0.37u
 ng=1
@@ -221,7 +270,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 420 0 1 {name=M38
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 420 0 1 {name=M40
 l=0.13u
 w=0.37u
 ng=1
@@ -231,7 +280,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1860 130 0 0 {name=l19 sig_type=std_logic lab=b2pl}
 C {devices/lab_pin.sym} 1860 370 0 0 {name=l20 sig_type=std_logic lab=b2nl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 80 0 0 {name=M44
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 80 0 0 {name=M46
 l=0.13u
 w=0.75u
 ng=1
@@ -239,7 +288,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 180 0 0 {name=M43
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 180 0 0 {name=M45
 l=0.13u
 w=0.75u
 ng=1
@@ -247,7 +296,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 320 0 0 {name=M41
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 320 0 0 {name=M43
 l=0.13u
 w=0.37u
 ng=1
@@ -255,7 +304,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 420 0 0 {name=M42
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 420 0 0 {name=M44
 l=0.13u
 w=0.37u
 ng=1
@@ -272,7 +321,7 @@ C {devices/lab_wire.sym} 1970 420 0 0 {name=l26 sig_type=std_logic lab=iqa}
 C {devices/lab_wire.sym} 1750 250 0 0 {name=l27 sig_type=std_logic lab=iqb_n}
 T {latch A, open while CLK is high: iqa = !iqb, iqa_n = !iqb_n} 760 600 0 0 0.3 0.3 {}
 T {clocked inverter to iqa, two half stacks} 760 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 1 {name=M12
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 1 {name=M14
 l=0.13u
 w=0.75u
 ng=1
@@ -280,7 +329,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 1 {name=M11
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 1 {name=M13
 l=0.13u
 w=0.75u
 ng=1
@@ -288,7 +337,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 1 {name=M9
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 1 {name=M11
 l=0.13u
 w=0.37u
 ng=1
@@ -296,7 +345,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1120 0 1 {name=M10
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1120 0 1 {name=M12
 l=0.13u
 w=0.37u
 ng=1
@@ -306,7 +355,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 880 830 0 0 {name=l28 sig_type=std_logic lab=a1pl}
 C {devices/lab_pin.sym} 880 1070 0 0 {name=l29 sig_type=std_logic lab=a1nl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 780 0 0 {name=M16
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 780 0 0 {name=M18
 l=0.13u
 w=0.75u
 ng=1
@@ -314,7 +363,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1060 880 0 0 {name=M15
+C {sg13g2_pr/sg13_lv_pmos.sym} 1060 880 0 0 {name=M17
 l=0.13u
 w=0.75u
 ng=1
@@ -322,7 +371,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1020 0 0 {name=M13
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1020 0 0 {name=M15
 l=0.13u
 w=0.37u
 ng=1
@@ -330,7 +379,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1120 0 0 {name=M14
+C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1120 0 0 {name=M16
 l=0.13u
 w=0.37u
 ng=1
@@ -345,7 +394,7 @@ C {devices/lab_wire.sym} 990 880 0 0 {name=l33 sig_type=std_logic lab=ckb}
 C {devices/lab_wire.sym} 990 1020 0 0 {name=l34 sig_type=std_logic lab=ck}
 C {devices/lab_wire.sym} 990 1120 0 0 {name=l35 sig_type=std_logic lab=iqb}
 T {keeper} 1240 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 880 0 1 {name=M26
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 880 0 1 {name=M28
 l=0.13u
 w=0.45u
 ng=1
@@ -353,7 +402,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1020 0 1 {name=M25
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1020 0 1 {name=M27
 l=0.13u
 w=0.3u
 ng=1
@@ -363,7 +412,7 @@ spiceprefix=X
 }
 C {devices/lab_wire.sym} 1210 950 0 0 {name=l36 sig_type=std_logic lab=iqa}
 C {devices/lab_pin.sym} 1400 950 2 0 {name=l37 sig_type=std_logic lab=iqa_n}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 880 0 0 {name=M28
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 880 0 0 {name=M30
 l=0.13u
 w=0.45u
 ng=1
@@ -371,7 +420,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1020 0 0 {name=M27
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 1020 0 0 {name=M29
 l=0.13u
 w=0.3u
 ng=1
@@ -381,7 +430,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1520 950 0 0 {name=l38 sig_type=std_logic lab=iqa}
 T {clocked inverter to iqa_n, two half stacks} 1740 660 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 780 0 1 {name=M20
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 780 0 1 {name=M22
 l=0.13u
 w=0.75u
 ng=1
@@ -389,7 +438,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 1880 880 0 1 {name=M19
+C {sg13g2_pr/sg13_lv_pmos.sym} 1880 880 0 1 {name=M21
 l=0.13u
 w=0.75u
 ng=1
@@ -397,7 +446,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1020 0 1 {name=M17
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1020 0 1 {name=M19
 l=0.13u
 w=0.37u
 ng=1
@@ -405,7 +454,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1120 0 1 {name=M18
+C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1120 0 1 {name=M20
 l=0.13u
 w=0.37u
 ng=1
@@ -415,7 +464,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1860 830 0 0 {name=l39 sig_type=std_logic lab=a2pl}
 C {devices/lab_pin.sym} 1860 1070 0 0 {name=l40 sig_type=std_logic lab=a2nl}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 780 0 0 {name=M24
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 780 0 0 {name=M26
 l=0.13u
 w=0.75u
 ng=1
@@ -423,7 +472,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2040 880 0 0 {name=M23
+C {sg13g2_pr/sg13_lv_pmos.sym} 2040 880 0 0 {name=M25
 l=0.13u
 w=0.75u
 ng=1
@@ -431,7 +480,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1020 0 0 {name=M21
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1020 0 0 {name=M23
 l=0.13u
 w=0.37u
 ng=1
@@ -439,7 +488,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1120 0 0 {name=M22
+C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1120 0 0 {name=M24
 l=0.13u
 w=0.37u
 ng=1
@@ -456,7 +505,7 @@ C {devices/lab_wire.sym} 1970 1120 0 0 {name=l46 sig_type=std_logic lab=iqb_n}
 C {devices/lab_wire.sym} 1750 950 0 0 {name=l47 sig_type=std_logic lab=iqa_n}
 T {outputs Q90 and Q270} 2220 -100 0 0 0.3 0.3 {}
 T {outputs Q0 and Q180} 2220 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 180 0 0 {name=M54
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 180 0 0 {name=M56
 l=0.13u
 w=2.0u
 ng=2
@@ -464,7 +513,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 320 0 0 {name=M53
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 320 0 0 {name=M55
 l=0.13u
 w=1.0u
 ng=2
@@ -472,7 +521,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 180 0 0 {name=M56
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 180 0 0 {name=M58
 l=0.13u
 w=2.0u
 ng=2
@@ -480,7 +529,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 320 0 0 {name=M55
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 320 0 0 {name=M57
 l=0.13u
 w=1.0u
 ng=2
@@ -489,7 +538,7 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2600 250 0 0 {name=l48 sig_type=std_logic lab=iqb}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2320 880 0 0 {name=M50
+C {sg13g2_pr/sg13_lv_pmos.sym} 2320 880 0 0 {name=M52
 l=0.13u
 w=2.0u
 ng=2
@@ -497,7 +546,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1020 0 0 {name=M49
+C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1020 0 0 {name=M51
 l=0.13u
 w=1.0u
 ng=2
@@ -505,7 +554,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_pmos.sym} 2680 880 0 0 {name=M52
+C {sg13g2_pr/sg13_lv_pmos.sym} 2680 880 0 0 {name=M54
 l=0.13u
 w=2.0u
 ng=2
@@ -513,7 +562,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_lv_nmos.sym} 2680 1020 0 0 {name=M51
+C {sg13g2_pr/sg13_lv_nmos.sym} 2680 1020 0 0 {name=M53
 l=0.13u
 w=1.0u
 ng=2
@@ -548,34 +597,6 @@ N 560 320 560 500 {}
 N 240 250 340 250 {}
 N 340 250 440 250 {}
 N 480 250 600 250 {}
-N 240 820 240 850 {}
-N 120 820 240 820 {}
-N 120 820 120 950 {}
-N 120 950 120 1080 {}
-N 120 1080 240 1080 {}
-N 240 1050 240 1080 {}
-N 40 950 120 950 {}
-N 240 910 240 950 {}
-N 240 950 240 990 {}
-N 180 880 200 880 {}
-N 180 1020 200 1020 {}
-N 240 880 320 880 {}
-N 320 700 320 880 {}
-N 240 1020 320 1020 {}
-N 320 1020 320 1200 {}
-N 480 700 480 850 {}
-N 480 1050 480 1200 {}
-N 480 910 480 950 {}
-N 480 950 480 990 {}
-N 440 880 440 950 {}
-N 440 950 440 1020 {}
-N 480 880 560 880 {}
-N 560 700 560 880 {}
-N 480 1020 560 1020 {}
-N 560 1020 560 1200 {}
-N 240 950 340 950 {}
-N 340 950 440 950 {}
-N 480 950 600 950 {}
 N 880 0 880 50 {}
 N 880 110 880 130 {}
 N 880 130 880 150 {}
