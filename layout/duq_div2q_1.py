@@ -32,12 +32,12 @@ DEVICES = {
 
 # the latch columns of a row, left to right: clocked inverters, keepers, output inverters. The
 # clocked inverters' half stacks are the two halves of one four-finger PCell.
-LATCH = [("x1", "nmos", 1.48, 4), ("x1", "pmos", 3.0, 4),
-         ("x2", "nmos", 1.48, 4), ("x2", "pmos", 3.0, 4),
+LATCH = [("x1", "nmos", 2.0, 4), ("x1", "pmos", 4.0, 4),
+         ("x2", "nmos", 2.0, 4), ("x2", "pmos", 4.0, 4),
          ("k1", "nmos", 0.3, 1), ("k1", "pmos", 0.45, 1),
          ("k2", "nmos", 0.3, 1), ("k2", "pmos", 0.45, 1),
-         ("o1", "nmos", 1.0, 2), ("o1", "pmos", 2.0, 2),
-         ("o2", "nmos", 1.0, 2), ("o2", "pmos", 2.0, 2)]
+         ("o1", "nmos", 0.74, 2), ("o1", "pmos", 1.5, 2),
+         ("o2", "nmos", 0.74, 2), ("o2", "pmos", 1.5, 2)]
 
 # each row's nets: clocked inverter outputs and data, keeper inputs, output inverters' inputs
 # and outputs, the clocks of its NMOS and PMOS, and the Metal3 tracks of its band

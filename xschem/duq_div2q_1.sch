@@ -139,7 +139,7 @@ T {latch B, open while CLK is low: iqb = !iqa_n, iqb_n = !iqa} 760 -100 0 0 0.3 
 T {clocked inverter to iqb, two half stacks} 760 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 80 0 1 {name=M34
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -147,7 +147,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 180 0 1 {name=M33
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -155,7 +155,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 320 0 1 {name=M31
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -163,7 +163,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 420 0 1 {name=M32
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -173,7 +173,7 @@ C {devices/lab_pin.sym} 880 130 0 0 {name=l8 sig_type=std_logic lab=b1pl}
 C {devices/lab_pin.sym} 880 370 0 0 {name=l9 sig_type=std_logic lab=b1nl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 80 0 0 {name=M38
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -181,7 +181,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 180 0 0 {name=M37
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -189,7 +189,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 320 0 0 {name=M35
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -197,7 +197,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 420 0 0 {name=M36
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -248,7 +248,7 @@ C {devices/lab_pin.sym} 1520 250 0 0 {name=l18 sig_type=std_logic lab=iqb}
 T {clocked inverter to iqb_n, two half stacks} 1740 -40 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 80 0 1 {name=M42
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -256,7 +256,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 180 0 1 {name=M41
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -264,7 +264,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 320 0 1 {name=M39
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -272,7 +272,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 420 0 1 {name=M40
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -282,7 +282,7 @@ C {devices/lab_pin.sym} 1860 130 0 0 {name=l19 sig_type=std_logic lab=b2pl}
 C {devices/lab_pin.sym} 1860 370 0 0 {name=l20 sig_type=std_logic lab=b2nl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 80 0 0 {name=M46
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -290,7 +290,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 180 0 0 {name=M45
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -298,7 +298,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 320 0 0 {name=M43
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -306,7 +306,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 420 0 0 {name=M44
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -323,7 +323,7 @@ T {latch A, open while CLK is high: iqa = !iqb, iqa_n = !iqb_n} 760 600 0 0 0.3 
 T {clocked inverter to iqa, two half stacks} 760 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 780 0 1 {name=M14
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -331,7 +331,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 880 0 1 {name=M13
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -339,7 +339,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1020 0 1 {name=M11
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -347,7 +347,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 1120 0 1 {name=M12
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -357,7 +357,7 @@ C {devices/lab_pin.sym} 880 830 0 0 {name=l28 sig_type=std_logic lab=a1pl}
 C {devices/lab_pin.sym} 880 1070 0 0 {name=l29 sig_type=std_logic lab=a1nl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 780 0 0 {name=M18
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -365,7 +365,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1060 880 0 0 {name=M17
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -373,7 +373,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1020 0 0 {name=M15
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -381,7 +381,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1060 1120 0 0 {name=M16
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -432,7 +432,7 @@ C {devices/lab_pin.sym} 1520 950 0 0 {name=l38 sig_type=std_logic lab=iqa}
 T {clocked inverter to iqa_n, two half stacks} 1740 660 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 780 0 1 {name=M22
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -440,7 +440,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 1880 880 0 1 {name=M21
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -448,7 +448,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1020 0 1 {name=M19
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -456,7 +456,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 1880 1120 0 1 {name=M20
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -466,7 +466,7 @@ C {devices/lab_pin.sym} 1860 830 0 0 {name=l39 sig_type=std_logic lab=a2pl}
 C {devices/lab_pin.sym} 1860 1070 0 0 {name=l40 sig_type=std_logic lab=a2nl}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 780 0 0 {name=M26
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -474,7 +474,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2040 880 0 0 {name=M25
 l=0.13u
-w=0.75u
+w=1.0u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -482,7 +482,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1020 0 0 {name=M23
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -490,7 +490,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2040 1120 0 0 {name=M24
 l=0.13u
-w=0.37u
+w=0.5u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -507,7 +507,7 @@ T {outputs Q90 and Q270} 2220 -100 0 0 0.3 0.3 {}
 T {outputs Q0 and Q180} 2220 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 180 0 0 {name=M56
 l=0.13u
-w=2.0u
+w=1.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -515,7 +515,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 320 0 0 {name=M55
 l=0.13u
-w=1.0u
+w=0.74u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -523,7 +523,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 180 0 0 {name=M58
 l=0.13u
-w=2.0u
+w=1.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -531,7 +531,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 320 0 0 {name=M57
 l=0.13u
-w=1.0u
+w=0.74u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -540,7 +540,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2600 250 0 0 {name=l48 sig_type=std_logic lab=iqb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 880 0 0 {name=M52
 l=0.13u
-w=2.0u
+w=1.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -548,7 +548,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1020 0 0 {name=M51
 l=0.13u
-w=1.0u
+w=0.74u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -556,7 +556,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 880 0 0 {name=M54
 l=0.13u
-w=2.0u
+w=1.5u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -564,7 +564,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 1020 0 0 {name=M53
 l=0.13u
-w=1.0u
+w=0.74u
 ng=2
 m=1
 model=sg13_lv_nmos
