@@ -32,6 +32,19 @@ STEP_MAX_PS = 200.0
 STEPS_PER_SETTLE = 400
 STEPS_PER_EDGE = 5
 STEPS_PER_RAMP = 10
+# kit flip-flop whose pulse width tables give the clock slews of ours
+PULSE_REFERENCE = "sg13g2_dfrbp_1"
+# pulse width search: the first trial width past the ramp, its doublings, the halvings after
+PULSE_FIRST_NS = 0.5
+PULSE_TRIES = 4
+PULSE_STEPS = 9
+PULSE_STEPS_PER_EDGE = 10
+# a pulse works if every output is within this share of the supply of its rail this long
+# after the pulse's second edge
+PULSE_SHARE = 0.1
+PULSE_SETTLE_NS = 1.0
+# an operating point holds a state if every storage net is within this share of its rail
+HELD_SHARE = 0.1
 
 
 class CharacteriseError(Exception):
@@ -205,7 +218,9 @@ _FATAL = re.compile(r"^(Error|ERROR)\b.*$|fatal error|simulation\(s\) aborted|"
 
 
 def parse_output(log, path, returncode=0):
-    """Values printed under each 'duq-point N' line, or an error naming the deck."""
+    """Values printed under each 'duq-point N' line, or an error naming the deck. Only print's
+    'name = value' lines count: meas echoes its own result, padded, as it runs, which puts a
+    point's measures under the point printed before it."""
     if returncode != 0:
         raise CharacteriseError(f"{path}: ngspice exited with {returncode}\n{log[-2000:]}")
     fatal = [match.group(0) for match in _FATAL.finditer(log)
@@ -217,7 +232,7 @@ def parse_output(log, path, returncode=0):
         if line.startswith("duq-point "):
             points.append({})
             continue
-        match = re.match(r"^([A-Za-z_][\w()#.]*)\s+=\s+(\S+)\s*$", line)
+        match = re.match(r"^([A-Za-z_][\w()#.]*) = (\S+)\s*$", line)
         if match and points:
             try:
                 points[-1][match.group(1).lower()] = float(match.group(2))
@@ -345,6 +360,439 @@ def leakage_job(cell, corner, netlist, ports, folder):
     return found
 
 
+# clocked cells
+
+def storage_nets(netlist, cell):
+    """Fail unless the cell's subcircuit holds every net that stores a state."""
+    subckt_ports(netlist, cell.name)
+    text = open(netlist).read()
+    body = re.search(rf"^\.subckt\s+{re.escape(cell.name)}\s(.*?)^\.ends", text,
+                     re.M | re.I | re.S)
+    if not body:
+        raise CharacteriseError(f"{netlist}: the .subckt {cell.name} has no .ends")
+    words = set(re.split(r"[\s=(),]+", body.group(1).lower()))
+    missing = [net for storage in cell.storage for net in storage.nets if net.lower() not in words]
+    if missing:
+        raise CharacteriseError(f"{netlist}: {cell.name} has no net {', '.join(missing)}, which "
+                                f"must hold a state")
+
+
+def _clock(cell, corner):
+    (clock,) = cell.inputs()
+    return clock, corner.supply(cell.pins[clock].level)
+
+
+def _stored(cell, corner, instance, levels, card):
+    """.ic or .nodeset of an instance's storage nets, which run on the clock's supply."""
+    _, vdd = _clock(cell, corner)
+    values = []
+    for storage in cell.storage:
+        state, complement = storage.nets
+        level = levels[storage.state]
+        values += [f"v({instance}.{state})={vdd * level:g}",
+                   f"v({instance}.{complement})={vdd * (1 - level):g}"]
+    return f"{card} {' '.join(values)}"
+
+
+def _instance_of(cell, ports, name, nodes):
+    _instance(cell, ports)
+    return f"{name} {' '.join(nodes.get(port, port) for port in ports)} {cell.name}"
+
+
+def _pulse_points(base, top, start, ramp, width):
+    """A pulse as two straight ramps added, whose 50% points lie width apart."""
+    if width >= ramp:
+        times = [(start, base), (start + ramp, top), (start + width, top),
+                 (start + width + ramp, base)]
+    else:
+        peak = base + (top - base) * width / ramp
+        times = [(start, base), (start + width, peak), (start + ramp, peak),
+                 (start + width + ramp, base)]
+    return f"0 {base:g} " + " ".join(f"{time:.6g}n {volts:.6g}" for time, volts in times)
+
+
+def clocked_deck(cell, corner, netlist, ports, windows, load_pf, slews, settles, steps):
+    """One run: each slew in turn, the clock edges of one cycle from power-up, each output
+    measured in the window whose edge moves it. Every output carries the load, as the four
+    phases of the divider do in use."""
+    clock, vin = _clock(cell, corner)
+    lines = _header(f"{cell.name} {corner.name}: clocked outputs, {load_pf:g} pF", corner,
+                    netlist)
+    times = [f"{LEAD_NS}n"] + [f"t{k}" for k in range(2, len(windows) + 1)]
+    lines.append(".param ramp=1e-11 " + " ".join(f"{time}={k}e-9" for k, time in
+                                                  enumerate(times[1:], 2)))
+    lines += _supplies(cell, corner)
+    pwl = ["0 0"]
+    for window, time in zip(windows, times):
+        low, high = (0, vin) if window["edge"] == "rise" else (vin, 0)
+        pwl.append(f"{{{time}}} {low:g} {{{time}+ramp}} {high:g}")
+    lines.append(f"vin {clock} 0 pwl({' '.join(pwl)})")
+    for name in cell.outputs():
+        lines.append(f"cload_{name} {name} 0 {load_pf:g}p")
+    lines.append(_instance(cell, ports))
+    lines.append(_stored(cell, corner, "xdut", windows[0]["before"], ".ic"))
+    lines += [".control", "set num_threads=1"]
+    for point, (slew, settle, step) in enumerate(zip(slews, settles, steps)):
+        ramp = slew / SLEW_SHARE
+        starts = [LEAD_NS + k * (ramp + settle) for k in range(len(windows) + 1)]
+        lines.append(f"alterparam ramp={ramp:.6g}n")
+        lines += [f"alterparam {time}={start:.6g}n" for time, start in
+                  zip(times[1:], starts[1:])]
+        lines += ["reset", f"tran {step:.4g}p {starts[-1] + 0.01:.6g}n"]
+        names = []
+        for window, (item, start, end) in enumerate(zip(windows, starts, starts[1:]), 1):
+            for output, out_edge in item["moved"].items():
+                vout = corner.supply(cell.pins[output].level)
+                low, high = (SLEW_LOW, SLEW_HIGH) if out_edge == "rise" else \
+                    (SLEW_HIGH, SLEW_LOW)
+                tag = f"{window}_{output.lower()}"
+                lines += [
+                    f"meas tran delay{tag} trig v({clock}) val={vin * DELAY_SHARE:g} "
+                    f"td={start:.6g}n {item['edge']}=1 targ v({output}) "
+                    f"val={vout * DELAY_SHARE:g} td={start:.6g}n {out_edge}=1",
+                    f"meas tran slew{tag} trig v({output}) val={vout * low:g} td={start:.6g}n "
+                    f"{out_edge}=1 targ v({output}) val={vout * high:g} td={start:.6g}n "
+                    f"{out_edge}=1"]
+                names += [f"delay{tag}", f"slew{tag}"]
+            for output in cell.outputs():
+                lines.append(f"meas tran end{window}_{output.lower()} find v({output}) "
+                             f"at={end:.6g}n")
+                names.append(f"end{window}_{output.lower()}")
+            lines.append(f"meas tran qin{window} integ i(vin) from={start:.6g}n to={end:.6g}n")
+            names.append(f"qin{window}")
+            for supply in cell.supplies:
+                if supply not in library.GROUNDS:
+                    lines.append(f"meas tran q{supply}{window} integ i(v{supply}) "
+                                 f"from={start:.6g}n to={end:.6g}n")
+                    names.append(f"q{supply.lower()}{window}")
+        lines.append(f"echo duq-point {point}")
+        lines += [f"print {name}" for name in names]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def _ends(cell, windows):
+    return [f"end{window}_{output.lower()}" for window in range(1, len(windows) + 1)
+            for output in cell.outputs()]
+
+
+def _clocked_measures(cell, windows):
+    names = []
+    for window, item in enumerate(windows, 1):
+        names += [f"{kind}{window}_{output.lower()}" for output in item["moved"]
+                  for kind in ("delay", "slew")]
+        names.append(f"qin{window}")
+        names += [f"q{supply.lower()}{window}" for supply in cell.supplies
+                  if supply not in library.GROUNDS]
+    return names
+
+
+def _clocked_settled(cell, corner, windows, values):
+    for window, item in enumerate(windows, 1):
+        for output in cell.outputs():
+            vout = corner.supply(cell.pins[output].level)
+            if abs(values[f"end{window}_{output.lower()}"] - vout * item["after"][output]) > \
+                    SETTLED_SHARE * vout:
+                return False
+    return True
+
+
+def clocked_job(cell, corner, netlist, ports, windows, load_pf, slews, folder):
+    """Each slew at one load, after a probe at the fastest slew that sizes window and step."""
+    names = _clocked_measures(cell, windows)
+    delays = [name for name in names if name.startswith(("delay", "slew"))]
+
+    settle = settle_guess(load_pf)
+    probe = None
+    for attempt in range(SETTLE_TRIES):
+        name = f"probe{attempt}"
+        deck = clocked_deck(cell, corner, netlist, ports, windows, load_pf, slews[:1],
+                            [settle], [_step_ps(settle * 1000 / STEPS_PER_SETTLE)])
+        points = run_ngspice(deck, folder, name)
+        path = os.path.join(folder, f"{name}.sp")
+        if len(points) != 1:
+            raise CharacteriseError(f"{path}: {len(points)} points printed of 1")
+        _require(points[0], _ends(cell, windows), path, 0)
+        if _clocked_settled(cell, corner, windows, points[0]):
+            _require(points[0], names, path, 0)
+            probe = points[0]
+            break
+        settle *= 2
+    if probe is None:
+        crossed = all(name in points[0] for name in delays)
+        raise CharacteriseError(
+            f"{folder}: the outputs of {cell.name} "
+            f"{'did not settle' if crossed else 'did not all follow the clock'} within "
+            f"{SETTLE_TRIES} doublings of the window")
+
+    edge = max(probe[name] for name in delays if name.startswith("delay")) + \
+        3 * max(probe[name] for name in delays if name.startswith("slew"))
+    settles = [max(settle_guess(0), edge * 1e9)] * len(slews)
+    step = _step_ps(min(probe[name] for name in delays if name.startswith("slew")) * 1e12 /
+                    STEPS_PER_EDGE)
+    done = [None] * len(slews)
+    for attempt in range(SETTLE_TRIES):
+        todo = [i for i, value in enumerate(done) if value is None]
+        if not todo:
+            break
+        name = f"run{attempt}"
+        deck = clocked_deck(cell, corner, netlist, ports, windows, load_pf,
+                            [slews[i] for i in todo], [settles[i] for i in todo],
+                            [step] * len(todo))
+        points = run_ngspice(deck, folder, name)
+        path = os.path.join(folder, f"{name}.sp")
+        if len(points) != len(todo):
+            raise CharacteriseError(f"{path}: {len(points)} points printed of {len(todo)}")
+        for index, values in zip(todo, points):
+            _require(values, _ends(cell, windows), path, index)
+            if _clocked_settled(cell, corner, windows, values):
+                _require(values, names, path, index)
+                window = slews[index] / SLEW_SHARE + settles[index]
+                done[index] = dict(values, window=window, step_ps=step)
+            else:
+                settles[index] *= 2
+    if any(value is None for value in done):
+        raise CharacteriseError(f"{folder}: the outputs of {cell.name} did not settle within "
+                                f"{SETTLE_TRIES} doublings of the window")
+    return done
+
+
+def pulse_races(cell, windows):
+    """Each pulse of the clock from a state of the cycle that it moves an output from: the
+    kind (high or low), the state before and the outputs after."""
+    races = []
+    for k, first in enumerate(windows):
+        second = windows[(k + 1) % len(windows)]
+        outputs = {name: second["after"][name] for name in cell.outputs()}
+        if any(first["before"][name] != level for name, level in outputs.items()):
+            races.append({"kind": "high" if first["edge"] == "rise" else "low",
+                          "before": first["before"], "after": outputs})
+    return races
+
+
+def pulse_deck(cell, corner, netlist, ports, races, slew, widths, load_pf):
+    """One run: an instance for each race, each with its own pulse width, from .ic states."""
+    clock, vin = _clock(cell, corner)
+    ramp = slew / SLEW_SHARE
+    stop = LEAD_NS + max(widths) + ramp + PULSE_SETTLE_NS
+    step = _step_ps(min(ramp, min(widths)) * 1000 / PULSE_STEPS_PER_EDGE)
+    lines = _header(f"{cell.name} {corner.name}: clock pulses at slew {slew:g} ns", corner,
+                    netlist)
+    lines += _supplies(cell, corner)
+    for k, (race, width) in enumerate(zip(races, widths)):
+        nodes = {name: f"{name}_{k}" for name in cell.pins}
+        base, top = (0, vin) if race["kind"] == "high" else (vin, 0)
+        lines.append(f"v{clock}_{k} {clock}_{k} 0 "
+                     f"pwl({_pulse_points(base, top, LEAD_NS, ramp, width)})")
+        lines += [f"cload_{name}_{k} {name}_{k} 0 {load_pf:g}p" for name in cell.outputs()]
+        lines.append(_instance_of(cell, ports, f"x{k}", nodes))
+        lines.append(_stored(cell, corner, f"x{k}", race["before"], ".ic"))
+    names = [f"end{k}_{name.lower()}" for k in range(len(races)) for name in cell.outputs()]
+    lines += [".control", "set num_threads=1", f"tran {step:.4g}p {stop + 0.01:.6g}n"]
+    lines += [f"meas tran end{k}_{name.lower()} find v({name}_{k}) at={stop:.6g}n"
+              for k in range(len(races)) for name in cell.outputs()]
+    lines += ["echo duq-point 0", *(f"print {name}" for name in names), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pulse_works(cell, corner, races, values, path):
+    """For each race, whether every output ended at its rail."""
+    works = []
+    for k, race in enumerate(races):
+        names = [f"end{k}_{name.lower()}" for name in cell.outputs()]
+        _require(values, names, path, k)
+        works.append(all(
+            abs(values[f"end{k}_{name.lower()}"] - corner.supply(cell.pins[name].level) * level)
+            <= PULSE_SHARE * corner.supply(cell.pins[name].level)
+            for name, level in race["after"].items()))
+    return works
+
+
+def pulse_job(cell, corner, netlist, ports, races, slew, load_pf, folder):
+    """The shortest pulse of each race that still works, by bisection in a fixed number of
+    steps from a width that works: the upper end of the last interval."""
+    runs = 0
+
+    def trial(widths):
+        nonlocal runs
+        name = f"pulse{runs}"
+        runs += 1
+        deck = pulse_deck(cell, corner, netlist, ports, races, slew, widths, load_pf)
+        points = run_ngspice(deck, folder, name)
+        path = os.path.join(folder, f"{name}.sp")
+        if len(points) != 1:
+            raise CharacteriseError(f"{path}: {len(points)} points printed of 1")
+        return pulse_works(cell, corner, races, points[0], path)
+
+    low = [0.0] * len(races)
+    high = [slew / SLEW_SHARE + PULSE_FIRST_NS] * len(races)
+    for attempt in range(PULSE_TRIES):
+        works = trial(high)
+        if all(works):
+            break
+        low = [width if not ok else before for width, ok, before in zip(high, works, low)]
+        high = [width if ok else 2 * width for width, ok in zip(high, works)]
+    else:
+        raise CharacteriseError(f"{folder}: {cell.name} fails a clock pulse of "
+                                f"{max(low):.4g} ns, after {PULSE_TRIES} widths")
+    for _ in range(PULSE_STEPS):
+        middle = [(a + b) / 2 for a, b in zip(low, high)]
+        works = trial(middle)
+        low = [a if ok else width for a, width, ok in zip(low, middle, works)]
+        high = [width if ok else b for b, width, ok in zip(high, middle, works)]
+    return high
+
+
+def least_pulses(races, widths):
+    """The least width of each kind of pulse that serves every race of that kind."""
+    found = {}
+    for race, width in zip(races, widths):
+        found[race["kind"]] = max(found.get(race["kind"], 0.0), width)
+    return found
+
+
+def clocked_leakage_job(cell, corner, netlist, ports, states, folder):
+    """DC power in each state, one instance a state, each held there by .nodeset."""
+    clock, vin = _clock(cell, corner)
+    lines = _header(f"{cell.name} {corner.name}: leakage", corner, netlist)
+    supplies = [supply for supply in cell.supplies if supply not in library.GROUNDS]
+    for supply in cell.supplies:
+        if supply in library.GROUNDS:
+            lines.append(f"v{supply} {supply} 0 0")
+    for k, state in enumerate(states):
+        nodes = {name: f"{name}_{k}" for name in list(cell.pins) + supplies}
+        lines += [f"v{supply}_{k} {supply}_{k} 0 {corner.supply(supply):g}" for supply in supplies]
+        lines.append(f"v{clock}_{k} {clock}_{k} 0 {vin * state[clock]:g}")
+        lines.append(_instance_of(cell, ports, f"x{k}", nodes))
+        lines.append(_stored(cell, corner, f"x{k}", state, ".nodeset"))
+    lines += [".control", "set num_threads=1", "op", "echo duq-point 0"]
+    for k in range(len(states)):
+        lines += [f"print i(v{supply}_{k})" for supply in supplies]
+        lines.append(f"print i(v{clock}_{k})")
+        lines += [f"print v(x{k}.{net})" for storage in cell.storage for net in storage.nets]
+    lines += ["quit", ".endc", ".end"]
+    deck = "\n".join(lines) + "\n"
+
+    points = run_ngspice(deck, folder, "leakage")
+    path = os.path.join(folder, "leakage.sp")
+    if len(points) != 1:
+        raise CharacteriseError(f"{path}: {len(points)} points printed of 1")
+    values, found = points[0], []
+    for k, state in enumerate(states):
+        for storage in cell.storage:
+            for net, level in zip(storage.nets, (state[storage.state],
+                                                 1 - state[storage.state])):
+                key = f"v(x{k}.{net.lower()})"
+                _require(values, [key], path, k)
+                if abs(values[key] - vin * level) > HELD_SHARE * vin:
+                    raise CharacteriseError(f"{path}: the operating point of state {k} has "
+                                            f"{net} at {values[key]:.3g} V, not {vin * level:g} V")
+        power = {}
+        for supply in supplies:
+            key = f"i(v{supply.lower()}_{k})"
+            _require(values, [key], path, k)
+            power[supply] = -values[key] * corner.supply(supply) * 1e12
+        key = f"i(v{clock.lower()}_{k})"
+        _require(values, [key], path, k)
+        power[cell.pins[clock].level] += -values[key] * vin * state[clock] * 1e12
+        pins = {name: state[name] for name in cell.pins}
+        found.append({"state": pins, "power_pw": power})
+    return found
+
+
+def characterise_clocked(cell, corner, netlist, ports, runs, jobs, index, pulse_slews):
+    """Tables of a clocked cell: edge arcs, pulse widths, leakage and the clock's
+    capacitance. Each clock edge's energy is shared by the outputs that it moves."""
+    slews, loads = index["slews"], index["loads"]
+    storage_nets(netlist, cell)
+    windows = library.cycle(cell)
+    races = pulse_races(cell, windows)
+    clock, vin = _clock(cell, corner)
+    states = [window["after"] for window in windows]
+
+    tasks = [(("timing", l), (clocked_job, cell, corner, netlist, ports, windows, load, slews,
+                              os.path.join(runs, f"clocked_{l}")))
+             for l, load in enumerate(loads)]
+    tasks += [(("pulse", i), (pulse_job, cell, corner, netlist, ports, races, slew, loads[0],
+                              os.path.join(runs, f"pulse_{i}")))
+              for i, slew in enumerate(pulse_slews)]
+    tasks.append((("leakage",), (clocked_leakage_job, cell, corner, netlist, ports, states,
+                                 os.path.join(runs, "leakage"))))
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        futures = [(key, pool.submit(task[0], *task[1:])) for key, task in tasks]
+        results = {key: future.result() for key, future in futures}
+
+    leakage = results[("leakage",)]
+    by_state = {_state_key(entry["state"]): entry["power_pw"] for entry in leakage}
+    tables = {output: {key: [[None] * len(loads) for _ in slews] for key in
+                       ("cell_rise", "cell_fall", "rise_transition", "fall_transition")}
+              for output in cell.outputs()}
+    energy = {output: {edge: {supply: [[None] * len(loads) for _ in slews]
+                              for supply in cell.supplies if supply not in library.GROUNDS}
+                       for edge in ("rise", "fall")} for output in cell.outputs()}
+    charges = {"rise": [], "fall": []}
+    for l, load in enumerate(loads):
+        for i, slew in enumerate(slews):
+            values = results[("timing", l)][i]
+            length = values["window"] * 1e-9
+            for window, item in enumerate(windows, 1):
+                final = by_state[_state_key({name: item["after"][name] for name in cell.pins})]
+                supply_energy = {}
+                for supply in final:
+                    joules = corner.supply(supply) * -values[f"q{supply.lower()}{window}"] - \
+                        final[supply] * 1e-12 * length
+                    for output, out_edge in item["moved"].items():
+                        vout = corner.supply(cell.pins[output].level)
+                        if out_edge == "rise" and supply == cell.pins[output].level:
+                            joules -= load * 1e-12 * vout ** 2
+                    supply_energy[supply] = joules * 1e12 / len(item["moved"])
+                for output, out_edge in item["moved"].items():
+                    tag = f"{window}_{output.lower()}"
+                    tables[output][f"cell_{out_edge}"][i][l] = values[f"delay{tag}"] * 1e9
+                    tables[output][f"{out_edge}_transition"][i][l] = values[f"slew{tag}"] * 1e9
+                    for supply, joules in supply_energy.items():
+                        energy[output][out_edge][supply][i][l] = joules
+                # a ramp spanning few steps integrates its charge badly
+                if values["step_ps"] * STEPS_PER_RAMP <= slew / SLEW_SHARE * 1000:
+                    sign = -1 if item["edge"] == "rise" else 1
+                    charges[item["edge"]].append(sign * values[f"qin{window}"] / vin)
+
+    arcs = []
+    for arc in library.arcs(cell):
+        output = arc["output"]
+        for key, rows in tables[output].items():
+            if any(value is None for row in rows for value in row):
+                raise CharacteriseError(f"{cell.name}/{output}: {key} has points no run gave")
+        arcs.append({"related": arc["related"], "output": output, "sense": arc["sense"],
+                     "timing_type": arc["timing_type"],
+                     **{key: _table(rows) for key, rows in tables[output].items()},
+                     "energy_pj": {edge: {supply: _table(rows) for supply, rows in
+                                          by_supply.items()}
+                                   for edge, by_supply in energy[output].items()}})
+
+    capacitance = {}
+    for edge, values in charges.items():
+        if not values:
+            raise CharacteriseError(f"{cell.name}/{clock}: no run resolved the clock ramp "
+                                    "finely enough for its charge")
+        capacitance[edge] = sorted(values)[len(values) // 2] * 1e12
+        capacitance[f"{edge}_range"] = [min(values) * 1e12, max(values) * 1e12]
+
+    widths = [results[("pulse", i)] for i in range(len(pulse_slews))]
+    pulses = {kind: [] for kind in ("high", "low")}
+    for per_race in widths:
+        for kind, width in least_pulses(races, per_race).items():
+            pulses[kind].append(round(width, 9))
+    if not pulses["high"] or not pulses["low"]:
+        raise CharacteriseError(f"{cell.name}: no clock pulse of both kinds moves an output")
+    return {"arcs": arcs, "capacitance_pf": {clock: capacitance}, "leakage": leakage,
+            "pulse_slews_ns": pulse_slews,
+            "pulse_ns": {clock: {**pulses, "races": [
+                {"kind": race["kind"], "before": race["before"],
+                 "widths_ns": [round(per_race[k], 9) for per_race in widths]}
+                for k, race in enumerate(races)]}}}
+
+
 def _state_key(state):
     return tuple(sorted(state.items()))
 
@@ -364,6 +812,17 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
 
     runs = os.path.join(work, corner.name, cell.name)
     shutil.rmtree(runs, ignore_errors=True)
+    header = {"cell": cell.name, "corner": corner.name, "netlist": netlist,
+              "kit_liberty": os.path.basename(kit_liberty), "reference": cell.reference(),
+              "max_capacitance_pf": index["max_capacitance"],
+              "max_transition_ns": index["max_transition"],
+              "delay_share": DELAY_SHARE, "slew_shares": [SLEW_LOW, SLEW_HIGH],
+              "slews_ns": slews, "loads_pf": loads}
+    if cell.storage:
+        pulse_slews = corners.kit_pulse_index(kit_liberty, PULSE_REFERENCE)
+        return {**header, "pulse_reference": PULSE_REFERENCE,
+                **characterise_clocked(cell, corner, netlist, ports, runs, jobs, index,
+                                       pulse_slews)}
     tasks = []
     for a, arc in enumerate(arcs):
         for s, side in enumerate(arc["sides"]):
@@ -378,13 +837,7 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
         futures = [(key, pool.submit(task[0], *task[1:])) for key, task in tasks]
         results = {key: future.result() for key, future in futures}
 
-    output = {"cell": cell.name, "corner": corner.name, "netlist": netlist,
-              "kit_liberty": os.path.basename(kit_liberty), "reference": cell.reference(),
-              "max_capacitance_pf": index["max_capacitance"],
-              "max_transition_ns": index["max_transition"],
-              "delay_share": DELAY_SHARE, "slew_shares": [SLEW_LOW, SLEW_HIGH],
-              "slews_ns": slews, "loads_pf": loads, "arcs": [], "capacitance_pf": {},
-              "leakage": results[("leakage",)]}
+    output = {**header, "arcs": [], "capacitance_pf": {}, "leakage": results[("leakage",)]}
     leakage = {_state_key(entry["state"]): entry["power_pw"] for entry in output["leakage"]}
     charges = {}
     for a, arc in enumerate(arcs):

@@ -189,3 +189,25 @@ def kit_index(path, reference, library=None):
         if key not in index:
             raise CornerError(f"{path}: {reference} gives no {key.replace('_', ' ')}")
     return index
+
+
+def kit_pulse_index(path, reference):
+    """Clock slews (ns) of the reference flip-flop's minimum pulse width tables."""
+    library = read_liberty_text(cell_text(path, reference), path)
+    found = [group for group in library.get_groups("cell") if group.args == [reference]]
+    if len(found) != 1:
+        raise CornerError(f"{path}: no cell {reference}")
+    indices = []
+    for pin in found[0].get_groups("pin"):
+        for timing in pin.get_groups("timing"):
+            if timing.get("timing_type") != "min_pulse_width":
+                continue
+            where = f"{path}: {reference}/{pin.args[0]} min_pulse_width"
+            for key in ("rise_constraint", "fall_constraint"):
+                for table in timing.get_groups(key):
+                    indices.append(_axis(table, "index_1", f"{where} {key}"))
+    if not indices:
+        raise CornerError(f"{path}: {reference} states no minimum pulse width")
+    if any(index != indices[0] for index in indices):
+        raise CornerError(f"{path}: the pulse width tables of {reference} differ in their index")
+    return indices[0]

@@ -21,6 +21,7 @@ HEADER = ["delay_model", "capacitive_load_unit", "current_unit", "leakage_power_
           "slew_upper_threshold_pct_fall", "slew_upper_threshold_pct_rise"]
 DELAY_TEMPLATE = "duq_delay_template"
 ENERGY_TEMPLATE = "duq_energy_template"
+PULSE_TEMPLATE = "duq_pulse_template"
 
 
 class LibertyError(Exception):
@@ -41,6 +42,21 @@ def _table(name, template, slews, loads, rows):
     return Group(name, [template], [Attribute("index_1", [_row(slews)]),
                                     Attribute("index_2", [_row(loads)]),
                                     Attribute("values", [_row(row) for row in rows])])
+
+
+def _pulse_table(name, slews, values, where):
+    if len(values) != len(slews):
+        raise LibertyError(f"{where} {name}: {len(values)} pulse widths for {len(slews)} slews")
+    return Group(name, [PULSE_TEMPLATE], [Attribute("index_1", [_row(slews)]),
+                                          Attribute("values", [_row(values)])])
+
+
+def pulse_slews(results):
+    """The clock slews of the pulse width tables, one index for the library."""
+    found = [result["pulse_slews_ns"] for result in results if "pulse_ns" in result]
+    if any(slews != found[0] for slews in found):
+        raise LibertyError("the cells' pulse widths were measured at different clock slews")
+    return found[0] if found else None
 
 
 def kit_header(kit_library, result):
@@ -136,15 +152,18 @@ def cell_group(cell, result, area, corner):
                 Attribute("when", EscapedString(_when(state["state"]))),
                 Attribute("related_pg_pin", supply)]))
 
+    clocks = {library.clock_edge(cell, storage)[0] for storage in cell.storage}
     for name in cell.inputs():
         power, ground = related_supplies(cell, name)
         entry = result["capacitance_pf"].get(name)
         if entry is None:
             raise LibertyError(f"{cell.name}/{name}: no input capacitance was measured")
         rise, fall = entry["rise"], entry["fall"]
-        pin = [Attribute("direction", "input"),
-               Attribute("related_power_pin", power),
-               Attribute("related_ground_pin", ground)]
+        pin = [Attribute("direction", "input")]
+        if name in clocks:
+            pin.append(Attribute("clock", "true"))
+        pin += [Attribute("related_power_pin", power),
+                Attribute("related_ground_pin", ground)]
         if cell.shifter:
             pin.append(Attribute("level_shifter_data_pin", "true"))
         if cell.isolation:
@@ -159,7 +178,17 @@ def cell_group(cell, result, area, corner):
                 Attribute("rise_capacitance_range", [_number(v) for v in entry["rise_range"]]),
                 Attribute("fall_capacitance", _number(fall)),
                 Attribute("fall_capacitance_range", [_number(v) for v in entry["fall_range"]])]
-        groups.append(Group("pin", [name], pin))
+        subgroups = []
+        if name in clocks:
+            widths = result.get("pulse_ns", {}).get(name)
+            if widths is None:
+                raise LibertyError(f"{cell.name}/{name}: no pulse width was measured")
+            subgroups.append(Group("timing", [], [
+                Attribute("related_pin", EscapedString(name)),
+                Attribute("timing_type", "min_pulse_width")], [
+                _pulse_table(key, result["pulse_slews_ns"], widths[kind], f"{cell.name}/{name}")
+                for key, kind in (("rise_constraint", "high"), ("fall_constraint", "low"))]))
+        groups.append(Group("pin", [name], pin, subgroups))
 
     for name in cell.outputs():
         power, ground = related_supplies(cell, name)
@@ -178,7 +207,7 @@ def cell_group(cell, result, area, corner):
             subgroups.append(Group("timing", [], [
                 Attribute("related_pin", EscapedString(arc["related"])),
                 Attribute("timing_sense", arc["sense"]),
-                Attribute("timing_type", "combinational")], tables))
+                Attribute("timing_type", arc.get("timing_type", "combinational"))], tables))
         for arc in arcs:
             for supply in arc["energy_pj"]["rise"]:
                 subgroups.append(Group("internal_power", [], [
@@ -187,6 +216,10 @@ def cell_group(cell, result, area, corner):
                     _table(f"{edge}_power", ENERGY_TEMPLATE, slews, loads,
                            arc["energy_pj"][edge][supply]) for edge in ("rise", "fall")]))
         groups.append(Group("pin", [name], pin, subgroups))
+    for storage in cell.storage:
+        groups.append(Group("ff", [storage.state, storage.complement], [
+            Attribute("clocked_on", EscapedString(storage.clocked_on)),
+            Attribute("next_state", EscapedString(storage.next_state))]))
     return Group("cell", [cell.name], attributes, groups)
 
 
@@ -227,6 +260,11 @@ def library_text(corner, results, areas, kit_library):
         Attribute("variable_1", "input_transition_time"),
         Attribute("variable_2", "total_output_net_capacitance"),
         Attribute("index_1", [_row(slews)]), Attribute("index_2", [_row(loads)])]))
+    pulses = pulse_slews(results)
+    if pulses:
+        groups.append(Group("lu_table_template", [PULSE_TEMPLATE], [
+            Attribute("variable_1", "constrained_pin_transition"),
+            Attribute("index_1", [_row(pulses)])]))
     for result in results:
         cell = library.cell(result["cell"])
         groups.append(cell_group(cell, result, areas[cell.name], corner))

@@ -38,16 +38,47 @@ def _entry(table, where):
     return rows[SLEW_POSITION][LOAD_POSITION], index_1[SLEW_POSITION], index_2[LOAD_POSITION]
 
 
+# the edge of a clocked arc's related pin
+EDGES = {"rising_edge": "posedge", "falling_edge": "negedge"}
+# timing groups that carry no path delay
+CHECKS = ("min_pulse_width",)
+_EXPRESSION = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*|^[!&|^()\s]")
+
+
+def _data_source(cell, cell_name, output, function):
+    """The next state of the flip-flop that the output shows, as a Verilog expression."""
+    owners = [group for group in cell.get_groups("ff") if function in group.args]
+    if len(owners) != 1:
+        raise VerilogError(f"{cell_name}/{output}: no single ff holds {function}")
+    text = str(owners[0].get("next_state", "")).strip('"').strip()
+    position = 0
+    while position < len(text):
+        match = _EXPRESSION.match(text[position:])
+        if not match:
+            raise VerilogError(f"{cell_name}/{output}: cannot write next_state '{text}' in "
+                               f"Verilog")
+        position += match.end()
+    if not text:
+        raise VerilogError(f"{cell_name}/{output}: the ff of {function} has no next_state")
+    return text
+
+
 def paths(liberty_library, cell_name):
-    """(related, output, rise, fall, slew, load) for every combinational arc of the cell."""
+    """(related, output, rise, fall, slew, load, edge, data source) for every arc of the cell;
+    edge and data source are empty for a combinational arc."""
     found = [group for group in liberty_library.get_groups("cell") if group.args == [cell_name]]
     if len(found) != 1:
         raise VerilogError(f"the Liberty has no cell {cell_name}")
     result = []
     for pin in found[0].get_groups("pin"):
         for timing in pin.get_groups("timing"):
+            kind = str(timing.get("timing_type", "combinational"))
+            if kind in CHECKS:
+                continue
             related = str(timing.get("related_pin")).strip('"')
             where = f"{cell_name}/{pin.args[0]} from {related}"
+            if kind != "combinational" and kind not in EDGES:
+                raise VerilogError(f"{where}: no path is written for timing_type {kind}")
             entries = {}
             for key in ("cell_rise", "cell_fall"):
                 tables = timing.get_groups(key)
@@ -55,7 +86,11 @@ def paths(liberty_library, cell_name):
                     raise VerilogError(f"{where}: no single {key}")
                 entries[key] = _entry(tables[0], f"{where} {key}")
             (rise, slew, load), (fall, _, _) = entries["cell_rise"], entries["cell_fall"]
-            result.append((related, pin.args[0], rise, fall, slew, load))
+            edge, data = EDGES.get(kind, ""), ""
+            if edge:
+                function = str(pin.get("function", "")).strip('"').strip()
+                data = _data_source(found[0], cell_name, pin.args[0], function)
+            result.append((related, pin.args[0], rise, fall, slew, load, edge, data))
     if not result:
         raise VerilogError(f"{cell_name} has no timing arc in the Liberty")
     return sorted(result)
@@ -68,8 +103,12 @@ def specify_block(liberty_library, cell_name, source, indent="    "):
              f"{indent}// entry {SLEW_POSITION}, {LOAD_POSITION} of each table: input slew "
              f"{slew:g} ns, load {load:g} pF"]
     lines.append(f"{indent}specify")
-    for related, output, rise, fall, _, _ in arcs:
-        lines.append(f"{indent}    ({related} => {output}) = ({rise:g}, {fall:g});")
+    for related, output, rise, fall, _, _, edge, data in arcs:
+        if edge:
+            lines.append(f"{indent}    ({edge} {related} => ({output} : {data})) = "
+                         f"({rise:g}, {fall:g});")
+        else:
+            lines.append(f"{indent}    ({related} => {output}) = ({rise:g}, {fall:g});")
     lines.append(f"{indent}endspecify")
     return "\n".join(lines)
 

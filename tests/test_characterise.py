@@ -108,6 +108,16 @@ def test_parse_output_reads_each_point():
     assert points == [{"delay1": 1.0e-10, "delay2": 1.1e-10}]
 
 
+def test_measure_echoes_stay_out_of_the_point_before():
+    # meas prints each result padded as the next point's run makes it, before that point's
+    # marker; only print's lines belong to a point
+    log = (GOOD_LOG + "end1 = 1.2e+00\n" + "end1                =  3.0e-01\n" +
+           "delay1              =  2.0e-10 targ=  3.1e-10 trig=  1.1e-10\n" +
+           "duq-point 1\nend1 = 3.0e-01\n")
+    points = characterise.parse_output(log, "case.sp")
+    assert points == [{"delay1": 1.0e-10, "delay2": 1.1e-10, "end1": 1.2}, {"end1": 0.3}]
+
+
 @pytest.mark.parametrize("log", [GOOD_LOG.replace("delay2 = 1.1e-10\n", ""),
                                  GOOD_LOG.replace("1.1e-10", "nan")])
 def test_a_failed_or_missing_measure_is_no_figure(log):
@@ -157,6 +167,28 @@ def test_kit_index_fails_on_bad_input(name):
 def test_kit_index_fails_on_missing_cell():
     with pytest.raises(corners.CornerError, match="no cell sg13g2_buf_4"):
         corners.kit_index(case("kit_good.lib"), "sg13g2_buf_4")
+
+
+def test_kit_pulse_index_reads_the_flip_flop_clock():
+    assert corners.kit_pulse_index(case("kit_pulse.lib"), "sg13g2_dfrbp_1") == [
+        0.0186, 0.51636, 2.5074]
+
+
+def test_kit_pulse_index_of_the_kit_flip_flop(typical):
+    assert corners.kit_pulse_index(corners.kit_liberty(typical), "sg13g2_dfrbp_1") == [
+        0.0186, 0.51636, 1.263, 2.5074]
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('index_1 ("0.0186, 0.51636, 2.5074");\n          values ("0.13',
+     'index_1 ("0.0186, 1.263, 2.5074");\n          values ("0.13', "differ in their index"),
+    ("0.51636, 2.5074", "0.5x636, 2.5074", "not a list of numbers"),
+    ("min_pulse_width", "combinational", "states no minimum pulse width")])
+def test_kit_pulse_index_fails_on_bad_input(tmp_path, old, new, words):
+    path = tmp_path / "kit.lib"
+    path.write_text(open(case("kit_pulse.lib")).read().replace(old, new, 1))
+    with pytest.raises(corners.CornerError, match=words):
+        corners.kit_pulse_index(str(path), "sg13g2_dfrbp_1")
 
 
 def test_kit_liberty_follows_the_corner(typical):

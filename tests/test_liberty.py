@@ -1,5 +1,7 @@
 import json
 import os
+import re
+import shutil
 import subprocess
 import sys
 
@@ -209,3 +211,90 @@ def test_command_writes_no_liberty_on_failure(tmp_path):
         assert finished.returncode != 0
         assert finished.stderr.startswith("liberty:")
         assert not (tmp_path / "lib").exists()
+
+
+# clocked cells
+
+@pytest.fixture
+def clocked():
+    with open(case("lib_clocked_result.json")) as handle:
+        return json.load(handle)
+
+
+def _clocked_text(clocked, header, typical, others=()):
+    areas = {"duq_div2q_1": 58.0608, "duq_lsup_1": 185.0688}
+    return liberty.library_text(typical, [*others, clocked], areas, header)
+
+
+def test_divider_is_two_flip_flops_on_opposite_edges(clocked, header, typical):
+    parsed = corners.read_liberty_text(_clocked_text(clocked, header, typical))
+    cell = parsed.get_groups("cell")[0]
+    flops = {tuple(group.args): (group["clocked_on"], group["next_state"])
+             for group in cell.get_groups("ff")}
+    assert flops == {("IQA", "IQAN"): ("CLK", "!Q90"), ("IQB", "IQBN"): ("!CLK", "Q0")}
+    assert _pin(parsed, "duq_div2q_1", "CLK")["clock"] == "true"
+    for name, function, kind in (("Q0", "IQA", "rising_edge"), ("Q90", "IQB", "falling_edge"),
+                                 ("Q180", "IQAN", "rising_edge"),
+                                 ("Q270", "IQBN", "falling_edge")):
+        pin = _pin(parsed, "duq_div2q_1", name)
+        assert pin["function"] == function
+        (timing,) = pin.get_groups("timing")
+        assert (timing["timing_type"], timing["timing_sense"]) == (kind, "non_unate")
+    whens = [group["when"] for group in cell.get_groups("leakage_power")]
+    assert whens[0] == "CLK&Q0&!Q90&!Q180&Q270"
+
+
+def test_clock_states_its_shortest_pulses(clocked, header, typical):
+    text = _clocked_text(clocked, header, typical)
+    parsed = corners.read_liberty_text(text)
+    (template,) = [group for group in parsed.get_groups("lu_table_template")
+                   if group.args == [liberty.PULSE_TEMPLATE]]
+    assert template["variable_1"] == "constrained_pin_transition"
+    (timing,) = _pin(parsed, "duq_div2q_1", "CLK").get_groups("timing")
+    assert timing["timing_type"] == "min_pulse_width"
+    for key, kind in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        table = timing.get_group(key)
+        assert table.args == [liberty.PULSE_TEMPLATE]
+        assert table.get_array("index_1").tolist() == [[0.0186, 2.5074]]
+        assert table.get_array("values").tolist() == [clocked["pulse_ns"]["CLK"][kind]]
+
+
+def test_opensta_reads_the_clocked_library_without_a_warning(tmp_path, clocked, result, header,
+                                                             typical):
+    sta = shutil.which("sta")
+    assert sta, "OpenSTA (sta) is not on PATH"
+    path = tmp_path / "clocked.lib"
+    path.write_text(_clocked_text(clocked, header, typical, [result]))
+    script = tmp_path / "read.tcl"
+    script.write_text(f"read_liberty {path}\nputs \"CELLS [llength [get_lib_cells */*]]\"\n"
+                      "exit\n")
+    finished = subprocess.run([sta, "-no_init", "-exit", str(script)], capture_output=True,
+                              text=True)
+    said = finished.stdout + finished.stderr
+    assert finished.returncode == 0, said
+    assert "CELLS 2" in said
+    assert not re.search(r"(?im)^\[?(warning|error)", said), said
+
+
+def test_library_of_plain_cells_has_no_pulse_template(result, header, typical):
+    text, _ = _written(result, header, typical)
+    assert liberty.PULSE_TEMPLATE not in text and "ff (" not in text and "clock :" not in text
+
+
+def test_clock_without_pulse_widths_fails(clocked, header, typical):
+    del clocked["pulse_ns"]
+    with pytest.raises(liberty.LibertyError, match="CLK: no pulse width was measured"):
+        _clocked_text(clocked, header, typical)
+
+
+def test_pulse_table_of_the_wrong_size_fails(clocked, header, typical):
+    clocked["pulse_ns"]["CLK"]["low"] = [0.12]
+    with pytest.raises(liberty.LibertyError, match="1 pulse widths for 2 slews"):
+        _clocked_text(clocked, header, typical)
+
+
+def test_pulses_at_other_clock_slews_fail(clocked, header, typical):
+    other = json.loads(json.dumps(clocked))
+    other["pulse_slews_ns"] = [0.0186, 1.263]
+    with pytest.raises(liberty.LibertyError, match="different clock slews"):
+        liberty.pulse_slews([clocked, other])

@@ -1,9 +1,12 @@
+import os
 import re
+import shutil
+import subprocess
 
 import pytest
 
-from conftest import case
-from duqshift import corners, verilog
+from conftest import ROOT, case
+from duqshift import corners, library, verilog
 
 
 def _swapped(tmp_path):
@@ -74,3 +77,61 @@ def test_garbled_or_small_table_fails(tmp_path):
     small.write_text(text.replace('"0.130, 0.131, 0.132, 0.133, 0.134", \\\n', "", 1))
     with pytest.raises(verilog.VerilogError):
         verilog.specify_block(corners.read_liberty(str(small)), "duq_case_a", "case")
+
+
+# clocked cells
+
+def _edges(text):
+    return {(match.group(1), match.group(2), match.group(3), match.group(4)):
+            (float(match.group(5)), float(match.group(6))) for match in re.finditer(
+                r"\((posedge|negedge) (\w+) => \((\w+) : ([^)]+)\)\) = \(([\d.e-]+), "
+                r"([\d.e-]+)\);", text)}
+
+
+def test_edge_arcs_name_their_edge_and_data():
+    library = corners.read_liberty(case("specify_clocked.lib"))
+    block = verilog.specify_block(library, "duq_case_ring", "case")
+    # the pulse width group carries no path, and each output takes its flip-flop's next state
+    assert _edges(block) == {("posedge", "CLK", "Q", "R"): (0.133, 0.233),
+                             ("negedge", "CLK", "R", "!Q"): (0.333, 0.433)}
+    assert "0.05" not in block
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ('next_state : "!Q";', "", "has no next_state"),
+    ('next_state : "!Q";', "next_state : \"Q'\";", "cannot write next_state"),
+    ("ff (IQ, IQN)", "ff (IP, IPN)", "no single ff holds IQ"),
+    ("timing_type : falling_edge;", "timing_type : setup_rising;", "timing_type setup_rising")])
+def test_clocked_arc_that_cannot_be_written_fails(tmp_path, old, new, words):
+    path = tmp_path / "garbled.lib"
+    path.write_text(open(case("specify_clocked.lib")).read().replace(old, new))
+    with pytest.raises(verilog.VerilogError, match=words):
+        verilog.specify_block(corners.read_liberty(str(path)), "duq_case_ring", "case")
+
+
+def test_divider_model_follows_the_liberty_cycle(tmp_path):
+    # the model powers up at 0 and takes each edge as the flip-flops of library.py do
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    cell = library.cell("duq_div2q_1")
+    windows = library.cycle(cell)
+    bench = tmp_path / "bench.v"
+    bench.write_text(
+        "`timescale 1ns/1ps\nmodule bench;\n    reg CLK = 1'b0;\n    wire Q0, Q90, Q180, Q270;\n"
+        "    duq_div2q_1 dut (.CLK(CLK), .Q0(Q0), .Q90(Q90), .Q180(Q180), .Q270(Q270));\n"
+        "    initial begin\n        #5 $display(\"LEVELS %b%b%b%b\", Q0, Q90, Q180, Q270);\n"
+        f"        repeat ({2 * len(windows)}) begin\n            #5 CLK = ~CLK;\n"
+        "            #5 $display(\"LEVELS %b%b%b%b\", Q0, Q90, Q180, Q270);\n        end\n"
+        "        $finish;\n    end\nendmodule\n")
+    model = os.path.join(ROOT, "verilog", "duq_div2q_1.v")
+    for words in (["-o", "bench.vvp", model, str(bench)],
+                  ["-DUSE_POWER_PINS", "-o", "powered.vvp", model]):
+        compiled = subprocess.run(["iverilog", "-g2012", *words], cwd=tmp_path,
+                                  capture_output=True, text=True)
+        assert compiled.returncode == 0, compiled.stderr
+        assert "warning" not in compiled.stderr.lower(), compiled.stderr
+    ran = subprocess.run(["vvp", "-n", "bench.vvp"], cwd=tmp_path, capture_output=True, text=True)
+    rows = re.findall(r"^LEVELS ([01xz]{4})$", ran.stdout, re.M)
+    names = ["Q0", "Q90", "Q180", "Q270"]
+    levels = [windows[0]["before"]] + [window["after"] for window in windows] * 2
+    assert rows == ["".join(str(state[name]) for name in names) for state in levels]

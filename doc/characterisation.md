@@ -77,6 +77,78 @@ slew 0.3294 ns and load 0.0648 pF it gave
 464.2 / 430.5 ps at ss against 475.8 / 439.0 ps. The kit's tables come from its own
 characterisation of its own netlists, so 1 to 3% is the agreement to expect.
 
+## Clocked cells
+
+duq_div2q_1 is a ring of two latches, and its Liberty states it as two flip-flops on opposite
+clock edges, which is how an STA tool times a latch pair that is never transparent together:
+
+| ff | clocked_on | next_state | outputs |
+|---|---|---|---|
+| IQA, IQAN | CLK | !Q90 | Q0 = IQA, Q180 = IQAN |
+| IQB, IQBN | !CLK | Q0 | Q90 = IQB, Q270 = IQBN |
+
+The next states name the outputs that show the other flip-flop's state. OpenSTA 3.1 reads
+`next_state : "!IQB"` in the first ff group as an unknown port (Warning 1130), because the
+state variable IQB only exists once the second group has been read, and signoff's liberty check
+allows no warning. Each output has a rising_edge or falling_edge arc from CLK, and CLK has a
+min_pulse_width arc, as the kit's flip-flops have.
+
+duqshift/library.py holds the two flip-flops with the nets that store them in the netlist
+(iqa, iqa_n, iqb, iqb_n), and follows them from power-up, with every state at 0 and CLK low,
+through clock edges until the cell is back there. For the divider that takes four edges, and
+every output rises once and falls once among them. A timing run puts the storage nets at the
+power-up state with `.ic`, as signoff's `start` key does, and makes those four edges at the
+table slew. Each output's delay and transition are measured in the window of the edge that moves
+it, and every output carries the table load, because the four phases drive equal loads in use.
+Windows, time steps and settling are those of the combinational cells.
+
+An edge's energy (its supply charge times VDD, less the leakage of the state it ends in and
+C·VDD² for the output that rises) is shared equally by the two outputs that it moves, so a
+power tool that adds up the arcs of an edge gets the edge's energy once. Every CLK edge moves two
+outputs, so CLK has no internal_power of its own. Leakage is the DC operating point of each of
+the four states of the cycle, held by `.nodeset` on the storage nets, and its `when` names CLK
+and the four outputs. A storage net more than 10% of VDD from its rail there fails the run.
+
+The minimum pulse width is stated at the clock slews of the kit's own table (the min_pulse_width
+index of sg13g2_dfrbp_1, 0.0186, 0.51636, 1.263 and 2.5074 ns). For each slew, every pulse that
+moves the cell from a state of its cycle (high pulses from the two states with CLK low, low
+pulses from the two with CLK high) runs in an instance of its own, started with `.ic`. A pulse is
+two straight ramps added, with their 50% points the width apart, so a pulse narrower than its
+ramp stops short of the rail, as signoff drives it. A pulse works if every output is within 10%
+of its rail 1 ns after the second edge. The search starts from the ramp plus 0.5 ns (doubled at
+most four times while a pulse fails there) and halves the interval nine times. The stated width
+is the upper end, which works, and is at most (ramp + 0.5 ns) / 512 above the boundary, 1.0 ps
+at the fastest slew. Each kind of pulse takes the widest of its two starting states, and
+rise_constraint is the high pulse and fall_constraint the low one.
+
+### Checks on the method
+
+The behavioural stand-in tests/cases/char_rc_divider.spice has latches whose nodes move through
+a set time constant while open, and outputs that follow them through 1 kOhm (rise) or
+2 kOhm (fall) into 5 fF plus the load. `make unit` characterises it over the whole index and
+compares with hand figures within 5%: delays of RC ln 2 plus the latch's own time constant times
+ln 2 (plus the gap below half of VDD at which latch B opens, on the falling-edge arcs),
+transitions of RC ln 4, half of C·VDD² below zero on each output, 2 fF on CLK and VDD² / 1 GOhm
+in each state. With fast latches the shortest pulse is the one whose ramp reaches the gate's
+threshold (half of the ramp for latch A). With slow latches it is the write time ln 2 of the
+slower latch node, in both orders of the rising and falling write times.
+
+On the stand-in schematic netlist of duq_div2q_1 at tt, slew 0.0966 ns and 23.4 fF, the
+characteriser gives 275.95 ps from CLK rising to Q0 rising, and a second run that writes the
+waveform on a 1 ps step gives 275.45 ps. The pulse widths were checked by runs that clock the cell for two
+cycles before the pulse, on a 1 ps step, and judge it 2 ns after the pulse:
+
+| Corner | Pulse | Stated | Works in the check | Fails in the check |
+|---|---|---|---|---|
+| tt | high | 95.4 ps | 97.3 ps | 93.5 ps |
+| tt | low | 120.3 ps | 117.9 ps | 115.5 ps |
+| ss | high | 158.7 ps | 152.3 ps | 149.2 ps |
+| ss | low | 189.8 ps | 182.2 ps | 178.4 ps |
+
+Near the boundary the latch resolves slowly, within 1 to 2 ns at ss, so the widths judged at
+1 ns lie up to 6% above the boundary that this check finds at 2 ns. signoff's arcs check asks that
+the cell works at the stated width and is disturbed 30% short of it.
+
 ## duq_lsup_1 beside sg13g2_buf_1
 
 At the middle of the table (input slew 0.3294 ns, load 0.0648 pF), from the Liberty files of
