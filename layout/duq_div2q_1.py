@@ -30,29 +30,31 @@ DEVICES = {
     "M9": ("nmos", 0.74, 0.13, 2), "M10": ("pmos", 1.12, 0.13, 2),
 }
 
-# the latch columns of a row, left to right: clocked inverters, keepers, output inverters. The
-# clocked inverters' half stacks are the two halves of one four-finger PCell.
-LATCH = [("x1", "nmos", 2.0, 4), ("x1", "pmos", 4.0, 4),
-         ("x2", "nmos", 2.0, 4), ("x2", "pmos", 4.0, 4),
+# the latch columns of a row, left to right, mirror-symmetric about the keepers so that both
+# nodes of a latch see the same wiring: output inverter, clocked inverter, keeper, keeper,
+# clocked inverter, output inverter. A clocked inverter's half stacks are the two halves of
+# one four-finger PCell.
+LATCH = [("o1", "nmos", 0.74, 2), ("o1", "pmos", 1.5, 2),
+         ("x1", "nmos", 2.0, 4), ("x1", "pmos", 4.0, 4),
          ("k1", "nmos", 0.3, 1), ("k1", "pmos", 0.45, 1),
          ("k2", "nmos", 0.3, 1), ("k2", "pmos", 0.45, 1),
-         ("o1", "nmos", 0.74, 2), ("o1", "pmos", 1.5, 2),
+         ("x2", "nmos", 2.0, 4), ("x2", "pmos", 4.0, 4),
          ("o2", "nmos", 0.74, 2), ("o2", "pmos", 1.5, 2)]
 
-# each row's nets: clocked inverter outputs and data, keeper inputs, output inverters' inputs
-# and outputs, the clocks of its NMOS and PMOS, and the Metal3 tracks of its band
+# each row's nets: clocked inverters (output, data, NMOS clock, PMOS clock), keepers and
+# output inverters (input, output)
 ROWS = {
-    "a": dict(x1=("iqa", "iqb"), x2=("iqa_n", "iqb_n"), k1=("iqa_n", "iqa"),
-              k2=("iqa", "iqa_n"), o1=("iqa", "Q180"), o2=("iqa_n", "Q0"),
-              clock_n="ck", clock_p="ckb"),
-    "b": dict(x1=("iqb", "iqa_n"), x2=("iqb_n", "iqa"), k1=("iqb_n", "iqb"),
-              k2=("iqb", "iqb_n"), o1=("iqb", "Q270"), o2=("iqb_n", "Q90"),
-              clock_n="ckb", clock_p="ck"),
+    "a": dict(x1=("iqa", "iqb", "ck", "ckb"), x2=("iqa_n", "iqb_n", "ck", "ckb"),
+              k1=("iqa_n", "iqa"), k2=("iqa", "iqa_n"), o1=("iqa", "Q180"), o2=("iqa_n", "Q0")),
+    "b": dict(x1=("iqb", "iqa_n", "ckb", "ck"), x2=("iqb_n", "iqa", "ckb", "ck"),
+              k1=("iqb_n", "iqb"), k2=("iqb", "iqb_n"), o1=("iqb", "Q270"), o2=("iqb_n", "Q90")),
 }
 
-# Metal3 tracks of the lower band; the upper band takes the mirrored track
-TRACKS = {"clock_n": 2, "iqa": 5, "iqa_n": 6, "clock_p": 7}
-MIRROR = {"iqa": "iqb", "iqa_n": "iqb_n"}
+# Metal3 track of each net in the lower band (a) and the upper band (b); a latch node has one
+# trunk, in its own row's band, and each clock one in each band
+TRACKS = {"ck": {"a": 2, "b": 11}, "ckb": {"a": 7, "b": 16},
+          "iqa": {"a": 5, "b": 5}, "iqa_n": {"a": 6, "b": 6},
+          "iqb": {"a": 13, "b": 13}, "iqb_n": {"a": 12, "b": 12}}
 
 STRIPS = {
     "M1": ("VSS", "n0"), "M2": ("VDD", "n0"),
@@ -66,11 +68,13 @@ for half, nets in ROWS.items():
         name = f"{column}{kind[0]}_{half}"
         DEVICES[name] = (kind, width, 0.13, fingers)
         supply = "VSS" if kind == "nmos" else "VDD"
-        if column in ("x1", "x2"):
+        if column[0] == "x":
             inner = f"{column}{kind[0]}{half}"
             STRIPS[name] = (nets[column][0], inner + "l", supply, inner + "r", nets[column][0])
-        elif column in ("k1", "k2"):
+        elif column == "k1":
             STRIPS[name] = (supply, nets[column][1])
+        elif column == "k2":
+            STRIPS[name] = (nets[column][1], supply)
         else:
             STRIPS[name] = (supply, nets[column][1], supply)
 
@@ -92,26 +96,15 @@ outer, inner = plan.thin_lanes(0.5, 1.0)
 lanes = {"a": (outer, inner), "b": (plan.mirror(outer), plan.mirror(inner))}
 
 
-def track_y(half, key):
-    index = TRACKS[key]
-    return track(template, "Metal3", index if half == "a" else 18 - index)
-
-
-def trunk_y(net):
-    for key, index in TRACKS.items():
-        if key == net:
-            return track(template, "Metal3", index)
-    for lower, upper in MIRROR.items():
-        if upper == net:
-            return track(template, "Metal3", 18 - TRACKS[lower])
-    raise KeyError(net)
+def trunk_y(half, net):
+    return track(template, "Metal3", TRACKS[net][half])
 
 
 trunks = {}
 
 
-def reach(net, x):
-    trunks.setdefault(net, []).append(x)
+def reach(half, net, x):
+    trunks.setdefault((half, net), []).append(x)
 
 
 # clock: CLK pin at the lower left, ck through M1 and M3 in the lower row, ckb through M5,
@@ -131,17 +124,17 @@ for nmos, pmos in (("M1", "M2"),):
 for nmos, pmos in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
     route.column_strips(placer[nmos], placer[pmos], 1)
 
-# latch columns: the clocked inverters keep room for their clock stubs on either side, the
-# stub between them being shared
+# latch columns, spaced so that the clock stubs beside a clocked inverter keep a Metal2 pitch
+# from their neighbours' stubs and M1.b from their lane contacts
 start = max(placer["M10"].box.right, placer["M4"].box.right) + rules["Act_b"]
+gaps = {"o1": 0.465, "x1": 0.46, "k1": rules["Act_b"], "k2": 0.46, "x2": 0.46}
 columns = {}
-x = start + 0.26
-gaps = {"x1": 0.52, "x2": 0.46}
+x = start
 for column, kind, width, fingers in LATCH:
     if kind == "pmos":
         continue
     columns[column] = x
-    x += placer.measure(f"{column}n_a").width() + gaps.get(column, rules["Act_b"])
+    x += placer.measure(f"{column}n_a").width() + gaps.get(column, 0)
 for half in ("a", "b"):
     pmos_row, nmos_row = plan.thin_rows(0, half == "b")
     for column, x in columns.items():
@@ -175,16 +168,16 @@ def shifted_pad(name, finger, y, x):
     cell.poly_contact(x, y)
 
 
-def stub(x, y, net, up=None):
-    route.land(x, y, trunk_y(net), up=up)
-    reach(net, x)
+def stub(half, x, y, net):
+    route.land(x, y, trunk_y(half, net))
+    reach(half, net, x)
 
 
 for half, nets in ROWS.items():
     outer_y, inner_y = lanes[half]
     upper_row = half == "b"
     for column in ("x1", "x2"):
-        node, data = nets[column]
+        node, data, clock_n, clock_p = nets[column]
         nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
         n, p = placer[nmos], placer[pmos]
 
@@ -195,8 +188,8 @@ for half, nets in ROWS.items():
             route.via1(x_out, y_n, grow=True)
             route.via1(x_out, y_p, grow=True)
             cell.wire("Metal2", x_out, y_n, x_out, y_p)
-            route.via2(x_out, trunk_y(node))
-            reach(node, x_out)
+            route.via2(x_out, trunk_y(half, node))
+            reach(half, node, x_out)
 
         # the short half-stack strips widened to the least Metal1 area
         side = 0.6 * rules["M1_d"] / n.strips[1].height()
@@ -204,23 +197,22 @@ for half, nets in ROWS.items():
             box = n.strips[index]
             cell.rect("Metal1", center(box) - side, box.bottom, center(box) + side, box.top)
 
-        # clock contacts run out along their lanes to the clock stubs on either side
-        for finger, strip_index, side in ((0, 0, -1), (3, 4, 1)):
-            x_clock = center(n.strips[strip_index]) + side * pitch2
-            for device, y, net, key in ((nmos, outer_y, nets["clock_n"], "clock_n"),
-                                        (pmos, inner_y, nets["clock_p"], "clock_p")):
+        # clock contacts run out along their lanes to a stub on either side
+        for finger, strip_index, way in ((0, 0, -1), (3, 4, 1)):
+            x_clock = center(n.strips[strip_index]) + way * pitch2
+            for device, y, net in ((nmos, outer_y, clock_n), (pmos, inner_y, clock_p)):
                 gx, _ = route.finger_pad(device, finger, y)
-                cell.rect("Metal1", x_clock - side * land, y - pad_half, gx, y + pad_half)
-                route.land(x_clock, y, track_y(half, key))
-                reach(net, x_clock)
+                cell.rect("Metal1", x_clock - way * land, y - pad_half, gx, y + pad_half)
+                stub(half, x_clock, y, net)
 
-        # data fingers joined through both lanes and to each other in the inner lane; the
-        # contact stands left of the middle strip in the lower row and right of it in the
-        # upper, so that the two rows' stubs pass each other
+        # Data fingers joined through both lanes and to each other in the inner lane. The
+        # contact stands half a Metal2 pitch to one side of the middle strip, to the other side
+        # in the other row and in the mirrored column, so that the stubs of both rows pass.
         for finger in (1, 2):
             poly_join(nmos, pmos, finger)
         middle = center(n.strips[2])
-        x_data = middle + (0.5 if upper_row else -0.5) * pitch2
+        way = (-1 if column == "x1" else 1) * (-1 if upper_row else 1)
+        x_data = middle + way * 0.5 * pitch2
         gates = p.gates[1], p.gates[2]
         cell.rect("GatPoly", gates[0].left, inner_y - pad_half, gates[1].right,
                   inner_y + pad_half)
@@ -230,39 +222,39 @@ for half, nets in ROWS.items():
             if inner_y - pad_half < gate.bottom:
                 cell.rect("GatPoly", gate.left, inner_y - pad_half, gate.right, gate.bottom)
         cell.poly_contact(x_data, inner_y)
-        stub(x_data, inner_y, data)
+        stub(half, x_data, inner_y, data)
 
-    # keepers: input contact left of the output column, output landed in the PMOS
-    for column in ("k1", "k2"):
+    # keepers: input contact beside the output column on the supply side, output landed in
+    # the PMOS
+    for column, out_index, way in (("k1", 1, -1), ("k2", 0, 1)):
         source, drain = nets[column]
         nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
         route.column_gates(placer[nmos], placer[pmos])
-        route.column_strips(placer[nmos], placer[pmos], 1)
-        x_out = center(placer[nmos].strips[1])
-        x_in = x_out - clear
+        route.column_strips(placer[nmos], placer[pmos], out_index)
+        x_out = center(placer[nmos].strips[out_index])
+        x_in = x_out + way * clear
         route.finger_pad(pmos, 0, inner_y, x_in)
-        stub(x_in, inner_y, source)
-        y_p = placer[pmos].strips[1].center().y
-        stub(x_out, y_p, drain)
+        stub(half, x_in, inner_y, source)
+        stub(half, x_out, placer[pmos].strips[out_index].center().y, drain)
 
-    # output inverters: gate contact in the inner lane, pin in the outer lane
-    for column in ("o1", "o2"):
+    # output inverters: gate contact in the inner lane on the outer side, pin in the outer lane
+    for column, way in (("o1", -1), ("o2", 1)):
         source, drain = nets[column]
         nmos, pmos = f"{column}n_{half}", f"{column}p_{half}"
         route.column_gates(placer[nmos], placer[pmos])
         route.column_strips(placer[nmos], placer[pmos], 1)
         x_out = center(placer[nmos].strips[1])
-        x_in = x_out - clear
+        x_in = x_out + way * clear
         route.gate_pad(pmos, inner_y, x_in)
-        stub(x_in, inner_y, source)
+        stub(half, x_in, inner_y, source)
         n = placer[nmos]
         route.pin(drain, outer_y, n.strips[0].left, n.strips[2].right)
 
-# trunks of the latch nodes and clocks in both bands
-for net, xs in trunks.items():
-    if net in ("ck", "ckb"):
-        continue
-    route.trunk(trunk_y(net), xs)
+# trunks: a latch node's one trunk takes every stub of both rows, a clock's trunk in each band
+# the stubs of its own row
+for net in ("iqa", "iqa_n", "iqb", "iqb_n"):
+    xs = trunks.get(("a", net), []) + trunks.get(("b", net), [])
+    route.trunk(trunk_y("a", net), xs)
 
 # clock generator wiring
 outer_y, inner_y = lanes["a"]
@@ -285,15 +277,12 @@ for source, target, y in (("M1", "M4", outer_y), ("M5", "M8", upper_outer),
     cell.rect("Metal1", center(placer[source].strips[1]), y - pad_half, x_gate, y + pad_half)
 
 # ck from M3's column and ckb from M9's column, each on a riser across both bands' trunks
-clock_tracks = {"ck": (track_y("a", "clock_n"), track_y("b", "clock_p")),
-                "ckb": (track_y("a", "clock_p"), track_y("b", "clock_n"))}
 for net, source in (("ck", "M4"), ("ckb", "M10")):
     x = center(placer[source].strips[1])
     y = placer[source].strips[1].center().y
-    low, high = clock_tracks[net]
-    route.riser(x, (y,), (low, high))
-    for t in (low, high):
-        route.trunk(t, trunks[net] + [x])
+    route.riser(x, (y,), (trunk_y("a", net), trunk_y("b", net)))
+    for half in ("a", "b"):
+        route.trunk(trunk_y(half, net), trunks.get((half, net), []) + [x])
 
 frame.frame(cell)
 frame.close(cell)
