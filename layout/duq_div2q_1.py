@@ -52,7 +52,7 @@ ROWS = {
 
 # Metal3 track of each net in the lower band (a) and the upper band (b); a latch node has one
 # trunk, in its own row's band, and each clock one in each band
-TRACKS = {"ck": {"a": 2, "b": 11}, "ckb": {"a": 7, "b": 16},
+TRACKS = {"ck": {"a": 2, "b": 10}, "ckb": {"a": 8, "b": 16},
           "iqa": {"a": 5, "b": 5}, "iqa_n": {"a": 6, "b": 6},
           "iqb": {"a": 13, "b": 13}, "iqb_n": {"a": 12, "b": 12}}
 
@@ -127,7 +127,7 @@ for nmos, pmos in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
 # latch columns, spaced so that the clock stubs beside a clocked inverter keep a Metal2 pitch
 # from their neighbours' stubs and M1.b from their lane contacts
 start = max(placer["M10"].box.right, placer["M4"].box.right) + rules["Act_b"]
-gaps = {"o1": 0.465, "x1": 0.46, "k1": rules["Act_b"], "k2": 0.46, "x2": 0.46}
+gaps = {"o1": 0.48, "x1": 0.46, "k1": rules["Act_b"], "k2": 0.46, "x2": 0.48}
 columns = {}
 x = start
 for column, kind, width, fingers in LATCH:
