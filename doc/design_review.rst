@@ -26,10 +26,11 @@ Plan review
      - high
      - Differential static latches that write both nodes at once, four identical output
        buffers, and a quad bench that prints the skew within each output pair.
-     - The quad bench (duqshift/quad.py) prints pair_a_skew_ps and pair_b_skew_ps, and
-       tests/test_quad.py runs it on a divider of single-ended latches
-       (tests/cases/quad_single_ended.spice), which reads 17.6 degrees at tt and must read 6 to
-       20. The quad rows wait for duq_div2q_1 and duq_nor25_1 (pending rows quad_*).
+     - The quad rows at tt and ss in signoff run. The quad bench (duqshift/quad.py) prints
+       pair_a_skew_ps and pair_b_skew_ps, and tests/test_quad.py runs it on a divider of
+       single-ended latches (tests/cases/quad_single_ended.spice), which reads 17.6 degrees at
+       tt and must read 6 to 20. The drawn divider reads 1.56 degrees with pair skews of -7.4
+       and -7.0 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
    * - 2
      - A thin NMOS behind a thick cascode gives no more current than the thick NMOS alone, so
        the planned sizing was about ten times optimistic.
@@ -118,7 +119,9 @@ Plan review
      - The block's phase paths were unequal and READY was wrong.
      - low
      - Identical phase paths, READY is SLEEP_H brought down.
-     - Waits for the block.
+     - The quad bench drives four identical duq_nor25_1 on adjacent phase pairs, each with
+       one unit load, from four identical output inverters of duq_div2q_1, and prints every
+       phase. The block's paths and READY wait for duq_qclk (pending row routed).
 
 Cases from the second review
 ----------------------------
@@ -315,3 +318,62 @@ Found during the work on duq_lsup_1
      - Each layout run of the Makefile gets a temporary folder of its own (TMPDIR).
      - The faults check of the CI run that follows the change. It is a race, so one passing run
        shows the change does no harm rather than that the race is gone.
+
+Found during the work on duq_div2q_1 and duq_nor25_1
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The extracted divider read 4.3 degrees of phase error at tt against 3, where its
+       schematic read 0.1. Each latch node's Metal3 trunk lay next to a clock trunk (iqa_n
+       beside ckb, iqb_n beside ck) and its partner's did not, so one node of each pair moved
+       with a clock edge. Mirroring the columns about the keepers did not change it.
+     - high
+     - The clock trunks moved one track out, so both nodes of a latch have the same
+       neighbours. The error fell to 1.56 degrees.
+     - The row quad_phase at tt in signoff run, and the design notes (duq_div2q_1, After
+       extraction).
+   * - 13
+     - Each latch has a balance state with both nodes equal. A schematic variant fell into it at
+       ss and stayed, and so did the first stand-in with its long keepers, which also started
+       there from its DC solution.
+     - medium
+     - Keepers at the least length (0.3 / 0.45 um, 0.13 um long). Nothing in the circuit
+       forces the ring out of a perfectly balanced state; the extracted cell is not balanced
+       and leaves it within two output periods.
+     - tests/test_divider_start.py (the extracted cell at tt started with iqa = iqa_n = 0 must
+       divide). No case starts the ss cell there in CI; one run at ss and 1000 MHz did divide.
+   * - 14
+     - The extracted divider divides only up to 1500 MHz at ss, where the quad bench drives
+       2000 MHz. It skips clock edges: ph0 rose 3 times where the bench waits for 5.
+     - high
+     - None yet. The design notes give the delays along the loop at ss.
+     - The quad rows at ss in signoff run, pending with this figure, and div2q_fmax.
+   * - 15
+     - Exchanging the data and clock gates inside one series pair of a clocked inverter is the
+       same circuit, so a fault planted that way passes the logic check.
+     - low
+     - The fault div2q_1_d_clock_exchanged exchanges the latch's data inputs with its clock
+       inputs (ck and ckb on the data gates, iqb and iqb_n on the clock gates).
+     - The faults check in signoff run (the patched copy is drc and lvs clean and fails logic).
+   * - 16
+     - OpenSTA warns on a next_state that names the other flip-flop's state variable, which it
+       takes for an unknown port, so the Liberty of the divider failed the liberty check.
+     - low
+     - Each next_state names the output that shows the other latch (IQA takes !Q90, IQB takes
+       Q0).
+     - The liberty check in signoff run and tests/test_liberty.py.
+   * - 17
+     - The characteriser's parser let ngspice's measure echo lines overwrite the previous
+       point's end values, so the settling check judged a point on the next one's values.
+     - medium
+     - Only print lines are read.
+     - tests/test_characterise.py (measure echoes stay out of the point before).

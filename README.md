@@ -17,8 +17,8 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 | duq_lsdn_4 | X = A, stronger drive | VDD, VSS | planned |
 | duq_isolo_1 | isolation, output held low | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
 | duq_isohi_1 | isolation, output held high | VDD, VSS | planned |
-| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | planned |
-| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
+| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt, open at ss, where it divides only up to 1500 MHz |
+| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; judged in the quad rows with duq_div2q_1 |
 
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
 the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The
@@ -44,10 +44,11 @@ itself places a double-height cell only upright and mirrored.
 `make wells` is our own check of NW.b1 between the 1.2 V and 3.3 V wells of a cell, which the
 kit's DRC deck does not apply inside a cell whose devices join both supplies. `make hvgate` runs
 the own check that every gate on a net that can reach 3.3 V is thick and every thick device
-there has its rated length. signoff runs it, the toggle benches (duqshift/toggle.py) and the
-soa bench (duqshift/soa.py) as benches of the specification.
+there has its rated length. signoff runs it, the toggle benches (duqshift/toggle.py), the soa
+bench (duqshift/soa.py), the quad bench (duqshift/quad.py) and the divider rate bench
+(duqshift/divider.py) as benches of the specification.
 `make schematics` prints the schematic of each cell with xschem to build/doc/CELL.svg, from which
-doc/pictures/duq_lsup_1_schematic.svg is copied.
+the schematics in doc/pictures/ are copied.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
 Debian packages, runs `make test` and prints signoff/pending.
 

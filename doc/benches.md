@@ -193,20 +193,35 @@ stand-in with the same clock and output stages reads 5.70 degrees.
 
 ### Results
 
-The cells are not drawn yet, so these runs are on stand-in schematic netlists of the first
-sizing of both cells (no parasitics), with headers as signoff writes them.
+On the extracted cells (signoff sim of the layout of commit 6327e2a, which the CI run repeats):
 
-| Run | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) | Time |
-|---|---|---|---|---|---|---|
-| tt | 5.70 | 3.02 | -15.2 | -14.7 / -15.5 | -30.0 | 6.1 s |
-| ss | 19.64 | 4.75 | -102.0 | -70.5 / 32.8 | -43.7 | 6.3 s |
-| tt, mismatch seed 1 | 7.25 | 3.15 | -18.7 | -18.6 / -18.1 | -31.7 | 5.6 s |
-| tt, mismatch seed 2 | 6.51 | 3.36 | -21.9 | -15.3 / -14.8 | -31.6 | 5.8 s |
-| tt, mismatch seed 3 | 6.87 | 3.04 | -17.9 | -15.1 / -21.5 | -33.7 | 6.2 s |
+| Corner | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) |
+|---|---|---|---|---|---|
+| tt | 1.56 | 1.02 | 7.05 | -7.41 / -6.95 | 0.15 |
+| ss | no figure: the divider skips clock edges at 2000 MHz | | | | |
+| tt, 30 mismatch samples | 1.26 to 4.67, sigma 0.90, 3 sigma about the mean 5.22 | 0.70 to 2.03 | -2.59 to 10.96 | | |
 
-At tt latch B's outputs fall 15.8 ps later after the fall of CLK than latch A's after its rise,
-so the spacings alternate between 95.7 and 84.3 degrees. The NOR's fall delay is 30 ps longer
-than its rise delay, so d is negative and the phases overlap.
+| Phase at tt | Position (degrees) | Spacing to the next (degrees) | Width (%) | Gap after it (ps) |
+|---|---|---|---|---|
+| ph0 | 0 | 90.10 | 24.32 | 7.06 |
+| ph1 | 90.10 | 91.56 | 24.60 | 8.29 |
+| ph2 | 181.66 | 88.88 | 23.98 | 7.05 |
+| ph3 | 270.54 | 89.46 | 24.01 | 8.41 |
+
+Before the cells were drawn, the bench ran on stand-in schematic netlists of a first sizing (no
+parasitics), with headers as signoff writes them. Those runs took about 6 s each.
+
+| Run | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) |
+|---|---|---|---|---|---|
+| tt | 5.70 | 3.02 | -15.2 | -14.7 / -15.5 | -30.0 |
+| ss | 19.64 | 4.75 | -102.0 | -70.5 / 32.8 | -43.7 |
+| tt, mismatch seed 1 | 7.25 | 3.15 | -18.7 | -18.6 / -18.1 | -31.7 |
+| tt, mismatch seed 2 | 6.51 | 3.36 | -21.9 | -15.3 / -14.8 | -31.6 |
+| tt, mismatch seed 3 | 6.87 | 3.04 | -17.9 | -15.1 / -21.5 | -33.7 |
+
+There, at tt, latch B's outputs fell 15.8 ps later after the fall of CLK than latch A's after its
+rise, so the spacings alternated between 95.7 and 84.3 degrees, and the NOR's fall delay was 30
+ps longer than its rise delay, so d was negative and the phases overlapped.
 
 ## Divider rate (div2q_fmax)
 
@@ -237,12 +252,15 @@ the rate rule with a pass above a failure.
 
 | Run | duq_div2q_1 (MHz) | sg13g2_dfrbp_1 (MHz) | Time |
 |---|---|---|---|
+| tt, extracted (layout of commit 6327e2a) | 2500 | 2500 | |
+| ss, extracted (layout of commit 6327e2a) | 1500 | 1500 | |
 | tt, stand-in divider | 3000 | 2500 | 22 s |
 | ss, stand-in divider | 1500 | 1500 | 12 s |
 
-Above its rate the stand-in divider does not slow down but stops with iqa and iqa_n both low
+Above its rate the stand-in divider did not slow down but stopped with iqa and iqa_n both low
 and iqb and iqb_n both high. Each latch then copies that state into the other: started from it,
-the stand-in did not switch once in 10 ns at 2 GHz and tt.
+the stand-in did not switch once in 10 ns at 2 GHz and tt. The drawn cell leaves that state (the
+design notes, duq_div2q_1, Operation).
 
 ## Terminal voltages (soa)
 

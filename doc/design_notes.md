@@ -449,6 +449,120 @@ was 6 sites wide and left no free track on any pin, because its own risers and j
 them. At 6 sites each lane between the NMOS and PMOS has three usable tracks, which is not
 enough for six free crossings and the riser landings, so the cell grew by one site.
 
+## duq_div2q_1
+
+duq_div2q_1 divides CLK by two and gives four phases a quarter of their period apart, each at
+50% duty. It is a ring of two differential static latches, 58 thin-oxide devices on VDD.
+
+| Port | Direction | Level |
+|---|---|---|
+| CLK | input | VDD |
+| Q0, Q90, Q180, Q270 | outputs, phases at half the CLK rate | VDD |
+| VDD | supply | 1.2 V |
+| VSS | ground | |
+
+### Operation
+
+![duq_div2q_1 schematic](pictures/duq_div2q_1_schematic.svg)
+
+Latch A (nodes iqa and iqa_n) is open while CLK is high and takes the complement of latch B, and
+latch B (iqb and iqb_n) is open while CLK is low and takes latch A. Each node is written by its
+own clocked inverter, so that both nodes of a latch move at the same clock edge, one rising and
+one falling. A clocked inverter is two half stacks in parallel, each an NMOS pair (clock next to
+the output, data next to VSS) and a PMOS pair. A weak cross-coupled keeper (0.3 / 0.45 um) holds
+the nodes while the latch is closed. Q0 = iqa, Q180 = iqa_n, Q90 = iqb and Q270 = iqb_n, each
+through an identical inverter from the opposite node.
+
+The cell makes its own clocks from CLK. ck comes through two inverters, the first one small
+(M1, M2, 0.3 / 0.45 um) and ckb through three inverters of the second one's size (M5 to M10), so
+that both clocks have the same last stage and arrive together. A pass gate in place of the first
+two inverters of ckb's path matched as well on the schematic, but its gates tied to the rails
+cost more layout than the extra inverter.
+
+There is no reset. With its nodes started apart, the ring settles into its cycle at once. Each
+latch also has a state with both nodes equal (iqa = iqa_n), in which both clocked inverters
+drive the same level and the keeper sits at its balance point. It is a balance point of the
+symmetric circuit: the schematic variant with a pass gate ahead of the last ckb inverter fell
+into it at ss and stayed there. The extracted cell is not exactly symmetric, and started with
+iqa = iqa_n = 0 and iqb = iqb_n = VDD it was dividing within two output periods, at tt with
+CLK at 2000 MHz and at ss at 1000 MHz (tests/test_divider_start.py repeats the tt run). In
+silicon, mismatch and noise leave it too. The logic check starts from signoff's `start` state
+(iqa = iqb = 0).
+
+### Sizing runs
+
+Each variant was run on the quad bench's circuit: the divider, four NOR gates on adjacent phase
+pairs with 10 fF each, CLK at 2000 MHz with 50 ps edges and an ideal 50% duty, at tt (1.2 V,
+25 C) and ss (1.08 V, 125 C), in ngspice 45 with the kit's models. The schematic runs measure
+the worst spacing error of the four phases in degrees, the worst width error in points of the
+period and the least gap at mid-swing, and the skew of each latch's output pair (Q0 rise minus
+Q180 fall at the same edge, and Q90 against Q270). Widths are NMOS / PMOS in um, for a device or
+for one half stack.
+
+| Variant | tt phase / width / gap | tt skew A / B (ps) | ss phase / width / gap | ss skew A / B (ps) |
+|---|---|---|---|---|
+| first: ckb through a pass gate after the first inverter, stacks 0.74 / 1.12, keeper 0.15 / 0.15 um at L = 0.5 um, outputs 0.74 / 1.12 | 5.7 / 3.0 / -15.2 | -14.7 / -15.5 | 19.6 / 4.8 / -101.9 | -70.2 / 32.7 |
+| pass gate 0.3 / 0.45 | 0.3 / 3.2 / -31.4 | -28.9 / 1.9 | 25.0 / 3.9 / -107.9 | -87.0 / 44.6 |
+| pass gate ahead of the last inverter, 0.5 / 0.75, outputs 1.0 / 2.0 | 0.9 / 0.8 / 5.1 | -35.5 / -39.6 | stays with both nodes of a latch equal | |
+| and keeper 0.3 / 0.45 um at L = 0.13 um | 0.3 / 1.1 / -11.9 | -20.5 / -22.6 | 0.4 / 2.7 / -27.8 | -22.6 / -26.8 |
+| clocked keepers of 0.3 / 0.45 um instead | 1.5 / 0.2 / -4.0 | -26.3 / -33.0 | loses its state | |
+| stack PMOS 1.5, keeper 0.3 / 0.45 | 0.5 / 2.8 / -28.6 | -3.8 / -6.2 | 0.9 / 5.7 / -58.1 | 1.8 / -3.3 |
+| and NOR 0.9 / 1.5 (the stand-in NOR) | 0.5 / 0.5 / 3.3 | -5.2 / -7.6 | 0.9 / 0.1 / -1.7 | -2.4 / -7.4 |
+| as drawn first, two half stacks of 0.37 / 0.75 | 0.1 / 0.5 / 3.7 | -4.2 / -5.3 | 0.3 / 0.1 / -1.4 | -0.7 / -3.7 |
+| ckb through three inverters, first ck inverter 0.3 / 0.45 | 1.8 / 1.1 / 2.9 | -8.2 / -4.7 | 0.9 / 0.5 / -2.3 | -7.9 / -0.7 |
+| first ck inverter 0.4 / 0.6 | 0.8 / 1.1 / -0.1 | -10.6 / -1.5 | 1.0 / 0.4 / -6.7 | -11.4 / 4.2 |
+| first ck inverter 0.3 / 0.45, the drawn NOR (0.37 / 1.15) | 1.8 / 1.5 / 6.8 | -8.7 / -5.2 | 0.6 / 1.2 / 4.3 | -8.4 / -1.6 |
+
+Three things came out of these runs. The NOR's falling delay has to be short enough against its
+rising one, or the phases overlap: its NMOS sets the gap more than the divider does. Clocked
+keepers, which never fight the write, let the ring lose its state at ss, because a node that is
+half written when the latch closes is then held where it is. And the skew of an output pair
+follows the balance of the clock edges that open a latch, which a pass gate could not hold over
+both corners.
+
+### After extraction
+
+The quad bench (doc/benches.md) gives these figures on the extracted cells. Each row is one
+layout, and each changed only what its first column says.
+
+| Layout | tt phase / width / gap | tt skew A / B (ps) | ss | 3 sigma of phase error, 30 samples at tt |
+|---|---|---|---|---|
+| first: stacks 0.37 / 0.75, outputs 1.0 / 2.0, columns in the order clocked inverters, keepers, outputs | 4.32 / 1.91 / 5.55 | -13.1 / -9.8 | divides by six | 9.46 |
+| stacks 0.5 / 1.0, outputs 0.74 / 1.5 | 4.04 / 1.88 / 6.67 | -12.8 / -10.8 | skips clock edges | |
+| columns mirror-symmetric about the keepers | 4.29 / 1.79 / 6.20 | -12.9 / -11.6 | skips clock edges | |
+| clock trunks moved off the tracks next to the latch nodes (drawn) | 1.56 / 1.02 / 7.05 | -7.4 / -7.0 | skips clock edges | 5.22 |
+
+The phase error after extraction came from coupling, not from the order of the columns. Each
+latch node's Metal3 trunk lay next to one clock trunk (iqa_n next to ckb, iqb_n next to ck) and
+its partner's did not, so one node of each pair was pulled by a clock edge. Moving the clock
+trunks one track out made the two nodes' surroundings alike and took the error from 4.3 to 1.6
+degrees at tt.
+
+At ss the extracted divider does not run at 2000 MHz. CLK to ck takes about 175 ps there, a latch
+node switches about 170 ps after its clock edge, and the output inverter takes another 115 ps
+into two NOR inputs, so a latch is not written within the 250 ps that it is open. The
+div2q_fmax bench gives 1500 MHz at ss and 2500 MHz at tt, the same as sg13g2_dfrbp_1 wired as a
+divider. The quad rows at ss stand pending with this figure.
+
+### Layout
+
+![duq_div2q_1 layout](pictures/duq_div2q_1.png)
+
+Latch A fills the lower row and latch B the upper, mirrored about the VDD rail, with their
+columns at the same x. The clock inverters stand at the left, ck's in the lower row and ckb's in
+the upper, with the CLK pin in the lower row's outer lane. Each row then holds, left to right, an
+output inverter, a clocked inverter, the two keeper inverters, the other clocked inverter and
+the other output inverter, mirror-symmetric about the keepers. A clocked inverter is one
+four-finger PCell (output strips at both ends, clock fingers next to them, data fingers in the
+middle). Its output strips are joined on Metal2, so that its clock contacts can run out along
+the lanes on Metal1 to stubs on either side. Each latch node has one Metal3 trunk in its own
+row's band, each clock one trunk in each band, and the data contacts reach the other row's
+trunks on Metal2 stubs that pass each other half a pitch apart.
+
+The cell is 34 sites wide (16.32 x 7.56 um, 123.38 um2 from its LEF size; signoff measures 127.01 um2 at its bounding box). sg13g2_dfrbp_1, one flip-flop with
+reset, is 13.92 x 3.78 um (52.62 um2), so the divider with its own clocks and four output
+inverters takes 2.3 times the area of the kit flip-flop that the div2q_fmax bench runs beside it.
+
 ## duq_nor25_1
 
 duq_nor25_1 is the NOR2 that cuts two adjacent quadrature phases of the divider into one 25%
