@@ -1,15 +1,4 @@
-"""Highest CLK frequency at which duq_div2q_1, and sg13g2_dfrbp_1 wired as a divider by two,
-divide correctly, as a command bench of signoff.
-
-A circuit divides correctly at a grid point when, over the judged CLK cycles, each output
-crosses VDD/2 exactly once in each CLK period, swings below 10% and above 90% of VDD between its
-crossings, and, for duq_div2q_1, the outputs rise in the order Q0, Q90, Q180, Q270. The periods
-run between CLK edges of the output's own kind (rising for Q0, Q180 and the flip-flop, falling
-for Q90 and Q270), shifted by the delay that keeps them furthest from the output's crossings.
-The rate is the highest grid point that passes together with every grid point below it. CLK
-edges are ramp_ps long up to 5 GHz and a quarter of the period above, so that the clock keeps a
-flat top and bottom.
-"""
+"""Highest CLK at which duq_div2q_1, and sg13g2_dfrbp_1 as a divider by two, divide correctly."""
 
 import argparse
 import os

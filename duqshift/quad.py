@@ -1,30 +1,4 @@
-"""Quadrature phases of duq_div2q_1 through four duq_nor25_1, as a command bench of signoff.
-
-CLK runs at quad_clk_mhz with an ideal 50% duty, so the divider's outputs have a period T of two
-CLK cycles. Phase k is the NOR of the outputs 90 (k + 1) and 90 (k + 2) degrees, so it rises when
-Q(90 k) rises (its complement falls) and falls when the next output rises:
-
-    ph0 = NOR(Q90, Q180)   ph1 = NOR(Q180, Q270)   ph2 = NOR(Q270, Q0)   ph3 = NOR(Q0, Q90)
-
-Every time is a crossing of VDD/2. A judged period runs from one rise of ph0 to the next, and in
-it we take:
-
-- position: rise of phase k after the rise of ph0, in degrees of T (0, 90, 180, 270 ideally)
-- spacing: rise of phase k + 1 (ph0 of the next period after ph3) after the rise of phase k, in
-  degrees of T
-- width: fall of phase k after its rise, in percent of T
-- gap: rise of phase k + 1 after the fall of phase k, in ps (negative where they overlap)
-- NOR d: the NOR's rise delay (from the fall of the input that falls last) minus its fall delay
-  (from the rise of the input that rises first)
-- pair skew: the rise minus the fall of the two outputs of one latch that switch on the same
-  CLK edge (pair a is Q0 and Q180, pair b is Q90 and Q270)
-
-The phase error is the largest |spacing - 90| over every phase and judged period, so a phase
-that comes x degrees late reads x. The width error is the largest |width - 25|, and the
-least gap is gap_min_ps. Each phase's own figures are the worst of its judged periods (spacing
-farthest from 90, width farthest from 25, least gap, least d), except its position, which is the
-mean.
-"""
+"""Quadrature phases of duq_div2q_1 through four duq_nor25_1, as a command bench of signoff."""
 
 import os
 import sys
