@@ -5,8 +5,8 @@
 # row and ckb through three in the upper. A clocked inverter is one four-finger column of two
 # half stacks, its output strips at both ends and clock fingers next to them. The output
 # strips are joined on Metal2, so that the clock contacts can run out along the lanes on
-# Metal1 to stubs beside the column. Every node has a Metal3 trunk in its own row's band, and the data
-# contacts reach the other row's trunks on Metal2 stubs.
+# Metal1 to stubs beside the column. Every node has a Metal3 trunk in its own row's band, and
+# the data contacts reach the other row's trunks on Metal2 stubs.
 
 import os
 import sys
