@@ -301,30 +301,40 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
     edge = max(probe["delay1"], probe["delay2"]) + 3 * max(probe["slew1"], probe["slew2"])
     settles = [max(settle_guess(0), edge * 1e9)] * len(slews)
     step = _step_ps(min(probe["slew1"], probe["slew2"]) * 1e12 / STEPS_PER_EDGE)
+    return _settle_each(
+        folder, slews, settles, step,
+        lambda slews, settles, steps: timing_deck(cell, corner, netlist, ports, arc, side,
+                                                  load_pf, slews, settles, steps),
+        ["end1", "end2"], lambda values: _settled(values, vout), names,
+        lambda window: {"window1": window, "window2": window},
+        f"the output of {cell.name} did not settle within {SETTLE_TRIES} doublings of its window")
+
+
+def _settle_each(folder, slews, settles, step, make_deck, ends, settled, names, windows, failure):
+    """Run every slew, doubling the window of those whose outputs have not settled, until all
+    have or SETTLE_TRIES runs are spent."""
     done = [None] * len(slews)
     for attempt in range(SETTLE_TRIES):
         todo = [i for i, value in enumerate(done) if value is None]
         if not todo:
             break
         name = f"run{attempt}"
-        deck = timing_deck(cell, corner, netlist, ports, arc, side, load_pf,
-                           [slews[i] for i in todo], [settles[i] for i in todo],
-                           [step] * len(todo))
+        deck = make_deck([slews[i] for i in todo], [settles[i] for i in todo],
+                         [step] * len(todo))
         points = run_ngspice(deck, folder, name)
         path = os.path.join(folder, f"{name}.sp")
         if len(points) != len(todo):
             raise CharacteriseError(f"{path}: {len(points)} points printed of {len(todo)}")
         for index, values in zip(todo, points):
-            _require(values, ["end1", "end2"], path, index)
-            if _settled(values, vout):
+            _require(values, ends, path, index)
+            if settled(values):
                 _require(values, names, path, index)
                 window = slews[index] / SLEW_SHARE + settles[index]
-                done[index] = dict(values, window1=window, window2=window, step_ps=step)
+                done[index] = dict(values, **windows(window), step_ps=step)
             else:
                 settles[index] *= 2
     if any(value is None for value in done):
-        raise CharacteriseError(f"{folder}: the output of {cell.name} did not settle within "
-                                f"{SETTLE_TRIES} doublings of its window")
+        raise CharacteriseError(f"{folder}: {failure}")
     return done
 
 
@@ -530,31 +540,13 @@ def clocked_job(cell, corner, netlist, ports, windows, load_pf, slews, folder):
     settles = [max(settle_guess(0), edge * 1e9)] * len(slews)
     step = _step_ps(min(probe[name] for name in delays if name.startswith("slew")) * 1e12 /
                     STEPS_PER_EDGE)
-    done = [None] * len(slews)
-    for attempt in range(SETTLE_TRIES):
-        todo = [i for i, value in enumerate(done) if value is None]
-        if not todo:
-            break
-        name = f"run{attempt}"
-        deck = clocked_deck(cell, corner, netlist, ports, windows, load_pf,
-                            [slews[i] for i in todo], [settles[i] for i in todo],
-                            [step] * len(todo))
-        points = run_ngspice(deck, folder, name)
-        path = os.path.join(folder, f"{name}.sp")
-        if len(points) != len(todo):
-            raise CharacteriseError(f"{path}: {len(points)} points printed of {len(todo)}")
-        for index, values in zip(todo, points):
-            _require(values, _ends(cell, windows), path, index)
-            if _clocked_settled(cell, corner, windows, values):
-                _require(values, names, path, index)
-                window = slews[index] / SLEW_SHARE + settles[index]
-                done[index] = dict(values, window=window, step_ps=step)
-            else:
-                settles[index] *= 2
-    if any(value is None for value in done):
-        raise CharacteriseError(f"{folder}: the outputs of {cell.name} did not settle within "
-                                f"{SETTLE_TRIES} doublings of the window")
-    return done
+    return _settle_each(
+        folder, slews, settles, step,
+        lambda slews, settles, steps: clocked_deck(cell, corner, netlist, ports, windows,
+                                                   load_pf, slews, settles, steps),
+        _ends(cell, windows), lambda values: _clocked_settled(cell, corner, windows, values),
+        names, lambda window: {"window": window},
+        f"the outputs of {cell.name} did not settle within {SETTLE_TRIES} doublings of the window")
 
 
 def pulse_races(cell, windows):
