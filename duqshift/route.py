@@ -231,3 +231,13 @@ class Router:
             if len(free) < least:
                 raise RouteError(f"pin {net} has {len(free)} free Metal2 tracks over it, "
                                  f"not {least}")
+
+    def report(self):
+        """Print the placed devices left to right, each pin's free Metal2 tracks and the width."""
+        for name, device in sorted(self.placer.placed.items(), key=lambda item: item[1].box.left):
+            print(f"{name:8s} {device.kind:7s} {device.box} strips "
+                  f"{[round(center(box), 3) for box in device.strips]} gates "
+                  f"{[round(center(box), 3) for box in device.gates]}")
+        for net, box in self.pins.items():
+            print(net, box, "free Metal2 tracks", self.free_tracks(box))
+        print("width", self.cell.width)

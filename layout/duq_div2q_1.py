@@ -144,11 +144,6 @@ cell.width = sites(template, max(device.box.right for device in placer.placed.va
                    + rules["Act_b"] / 2 + 0.3)
 route.rails()
 
-if globals().get("report"):
-    for name, device in sorted(placer.placed.items(), key=lambda item: item[1].box.left):
-        print(f"{name:8s} {device.box} strips {[round(center(s), 3) for s in device.strips]} "
-              f"gates {[round(center(g), 3) for g in device.gates]}")
-
 
 def poly_join(nmos, pmos, finger):
     gate_n, gate_p = placer[nmos].gates[finger], placer[pmos].gates[finger]
@@ -289,8 +284,6 @@ frame.close(cell)
 route.check_pins()
 
 if globals().get("report"):
-    for net, box in route.pins.items():
-        print(net, box, "free Metal2 tracks", route.free_tracks(box))
-    print("width", cell.width)
+    route.report()
 
 cell.write(globals().get("output", f"build/gds/{CELL}.gds"))

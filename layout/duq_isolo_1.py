@@ -132,10 +132,6 @@ frame.close(cell)
 route.check_pins()
 
 if globals().get("report"):
-    for name, device in sorted(placer.placed.items(), key=lambda item: item[1].box.left):
-        print(name, device.kind, device.box)
-    for net, box in route.pins.items():
-        print(net, box, "free Metal2 tracks", route.free_tracks(box))
-    print("width", cell.width)
+    route.report()
 
 cell.write(globals().get("output", f"build/gds/{CELL}.gds"))

@@ -278,8 +278,6 @@ frame.frame(cell, well_right=lv_well_right, psd_right=thin_right + rules["pSD_c"
 frame.close(cell)
 
 if globals().get("report"):
-    for name, device in sorted(placer.placed.items(), key=lambda item: item[1].box.left):
-        print(name, device.kind, device.box)
-    print("width", cell.width)
+    route.report()
 
 cell.write(globals().get("output", f"build/gds/{CELL}.gds"))
