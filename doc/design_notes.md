@@ -559,10 +559,10 @@ the lanes on Metal1 to stubs on either side. Each latch node has one Metal3 trun
 row's band, each clock one trunk in each band, and the data contacts reach the other row's
 trunks on Metal2 stubs that pass each other half a pitch apart.
 
-The cell is 34 sites wide (16.32 x 7.56 um, 123.38 um2 from its LEF size; signoff measures
-127.01 um2 at its bounding box). sg13g2_dfrbp_1, one flip-flop with reset, is 13.92 x 3.78 um
-(52.62 um2), so the divider with its own clocks and four output inverters takes 2.3 times the
-area of the kit flip-flop that the div2q_fmax bench runs beside it.
+The cell is 35 sites wide (16.80 x 7.56 um, 127.01 um2, which is also what signoff measures at
+its bounding box). sg13g2_dfrbp_1, one flip-flop with reset, is 13.92 x 3.78 um (52.62 um2), so
+the divider with its own clocks and four output inverters takes 2.4 times the area of the kit
+flip-flop that the div2q_fmax bench runs beside it.
 
 ## duq_nor25_1
 
