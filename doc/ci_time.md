@@ -1,33 +1,39 @@
 # CI time
 
 CI must finish within 60 minutes on a 2-core machine. The table gives the stages of one run of
-`.ci/run` on a clean clone of commit a210b65, limited to 2 cores with `taskset -c 0,1`, with an
-empty HOME. The library then held duq_lsup_1, duq_lsdn_1 and duq_isolo_1, characterised at tt
-and ss, with the toggle benches of both shifters and three kit buffers, the soa and hvgate
-benches, five fault entries, the own well check and the flipped abutment. The signoff checks
-run inside the test stage, and their times are the ones signoff printed.
+`.ci/run` on a clean clone of commit c9ffff8, limited to 2 cores with `taskset -c 0,1`, with an
+empty HOME. The library then held duq_lsup_1, duq_lsdn_1, duq_isolo_1, duq_div2q_1 and
+duq_nor25_1, characterised at tt and ss, with the toggle benches of both shifters and three kit
+buffers, the soa, hvgate, quad and div2q_fmax benches, six fault entries, the own well check and
+the flipped abutment. The signoff checks run inside the test stage, and their times are the ones
+signoff printed. Another job ran ngspice on the same machine during this run, unpinned, so some
+of it ran on the same two cores and the times are an upper bound.
 
 | Stage | Measured, 2 cores |
 |---|---|
-| install (apt and pip, already present) | 7 s |
-| CDL from the schematics | 1 s |
-| layout | 13 s |
-| template and LEF | 3 s |
-| extraction (`signoff extract`, with three kit buffers) | 11 s |
-| characterisation, tt and ss | 87 s |
-| Liberty and Verilog | 6 s |
-| test: unit tests, well check, flipped abutment and signoff run | 333 s |
-| of which unit tests | 45 s |
-| of which `make abut-flipped` (signoff's abutment on the flipped configuration) | 65 s |
-| of which signoff drc | 57 s |
-| of which signoff abutment | 71 s |
-| of which signoff logic | 88 s |
-| of which signoff arcs | 124 s |
-| of which signoff spec (toggle, soa and hvgate benches) | 183 s |
-| of which signoff faults (five entries) | 30 s |
-| whole run | 461 s |
+| install (apt and pip, already present) | 8 s |
+| CDL from the schematics | 2 s |
+| layout | 24 s |
+| template and LEF | 4 s |
+| extraction (`signoff extract`, with three kit buffers and sg13g2_dfrbp_1) | 17 s |
+| characterisation, tt and ss | 362 s |
+| Liberty and Verilog | 11 s |
+| test: unit tests, well check, flipped abutment and signoff run | 723 s |
+| of which unit tests (402) | 101 s |
+| of which `make abut-flipped` (signoff's abutment on the flipped configuration) | 133 s |
+| of which signoff drc | 51 s |
+| of which signoff abutment | 144 s |
+| of which signoff logic | 152 s |
+| of which signoff arcs | 260 s |
+| of which signoff spec (toggle, soa, hvgate, quad and div2q_fmax benches) | 420 s |
+| of which signoff faults (six entries) | 56 s |
+| whole run | 1152 s (19.2 minutes) |
 
-The signoff checks overlap in time, so their sum is more than the test stage.
+The signoff checks overlap in time, so their sum is more than the test stage. The run of commit
+a210b65, with the first three cells only, took 461 s: characterisation 87 s and the test stage
+333 s. duq_div2q_1 accounts for most of the growth, in characterisation (its clocked arcs need
+runs through the whole cycle, a pulse-width search and four leakage states) and in the spec
+check (the 30 mismatch samples of the quad bench).
 
 ## Benches
 
@@ -44,6 +50,15 @@ in 114 s. signoff ran two bench runs at a time, one on each core, and each run t
 | soa (duq_lsup_1, duq_lsdn_1) | tt and ss at 3.6 V | 13, 13 s |
 | hvgate (duq_lsup_1, duq_lsdn_1) | one reading of the netlist | under 1 s |
 
+The quad and div2q_fmax benches were timed inside the CI run of commit c9ffff8, from their run
+folders (signoff ran two runs at a time):
+
+| Bench | Runs | Time of each run |
+|---|---|---|
+| quad (duq_div2q_1, duq_nor25_1) | tt, ss | 9, 11 s |
+| quad, mismatch row | 30 samples at tt | 12.4 s on average, 373 s in all |
+| div2q_fmax (duq_div2q_1, sg13g2_dfrbp_1) | tt, ss | 35, 19 s |
+
 The toggle benches of six shifters and three buffers project to about 4.1 minutes on 2 cores.
 This is an estimate. Each of the four up-shifters is counted at 1.2 times duq_lsup_1 (83 s for
 its four runs), because the keepers of duq_lsup_2 and duq_lsup_4 and the ISO devices of
@@ -53,35 +68,34 @@ that is 487 s of runs, 244 s on two cores.
 
 ## Projection for ten cells on 2 cores
 
-This is an estimate, not a measurement. Characterisation is projected per arc: an arc of a
+This is an estimate, not a measurement. It starts from the run of commit c9ffff8 above and adds
+the five cells still to come and the block. Characterisation is projected per arc: an arc of a
 thick-oxide shifter costs what duq_lsup_1's did in the run of commit b313e58 (44 s for both
 corners), and an arc of a thin cell what sg13g2_buf_1 cost when the characteriser was run on it
-once (12 s for both corners, see Characterisation, Checks on the method). By this count the four
-arcs of the run above would take 112 s, and they took 87 s. The ten cells have seven shifter
-arcs (duq_lsupiso_1 has two) and six thin arcs. The four arcs of duq_div2q_1 are counted at
-twice the thin cost, because the divider needs a clock and longer runs, and that method does
-not exist yet. The signoff checks scale with
-the cells as before (drc about 40 s a cell, logic 24 s and arcs 46 s a cell, abutment capped at
-500 junctions, faults about 13 s an entry). The block is the plan's own estimate.
+once (12 s for both corners, see Characterisation, Checks on the method). The five cells add five
+shifter arcs (duq_lsupiso_1 has two) and two thin arcs, about 4 minutes. The signoff checks grow
+with the cells at the rates of the run above, the abutment check is capped at 500 junctions, the
+toggle benches of four more shifters add about 2 minutes of runs on two cores, and the chain and
+vddoff benches about 3. The block is the plan's own estimate.
 
 | Stage | Estimate, 2 cores |
 |---|---|
 | install, CDL, layouts, LEF, extraction | 1 min |
-| characterisation, tt and ss (7 shifter arcs, 6 thin arcs, 4 divider arcs) | 8 min |
+| characterisation, tt and ss | 10 min |
 | block through routing | 9 min |
-| unit tests and well check | 1 min |
-| signoff drc, ten cells | 7 min |
-| signoff abutment, ten cells | 5 min |
+| unit tests and well check | 2 min |
+| signoff drc, ten cells | 2 min |
+| signoff abutment, ten cells | 4 min |
 | signoff logic, ten cells | 4 min |
 | signoff arcs, ten cells | 8 min |
-| signoff faults, seven entries | 2 min |
-| signoff spec: toggle benches (4.1 min, above), soa for six cells (1 min), quad, chain, div2q_fmax and vddoff (3 min), and the routed check | 9 min |
-| make abut-flipped, ten cells and their flipped copies under the 500-junction cap | 3 min |
+| signoff faults, six entries and the block's | 1 min |
+| signoff spec: the benches above, four more toggle benches, soa for six cells, chain and vddoff | 12 min |
+| make abut-flipped, ten cells and their flipped copies under the 500-junction cap | 4 min |
 | whole run, with no overlap between signoff checks | about 57 min |
 
 If no two signoff checks overlapped, the margin to 60 minutes would be about 5%, under the 10%
-that the plan asks for. They do overlap: in the measured run above, checks whose times add up to
-553 s took about 220 s of the test stage, and with that factor the projection is about 40
-minutes. The first measured run with the block decides. If time must be found, it comes first
-from our own stages: the toggle grid below 400 MHz, the characterisation points and the
-repeated runs at 3.6 V.
+that the plan asks for. They do overlap: in the run above, checks whose times add up to 1101 s
+took about 490 s of the test stage, and with that factor the projection is about 40 minutes. The
+first measured run with the block decides. If time must be found, it comes first from our own
+stages: the mismatch samples of the quad bench run two at a time, the divider's characterisation
+points, the toggle grid below 400 MHz and the repeated runs at 3.6 V.
