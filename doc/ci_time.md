@@ -97,5 +97,5 @@ If no two signoff checks overlapped, the margin to 60 minutes would be about 5%,
 that the plan asks for. They do overlap: in the run above, checks whose times add up to 1101 s
 took about 490 s of the test stage, and with that factor the projection is about 40 minutes. The
 first measured run with the block decides. If time must be found, it comes first from our own
-stages: the mismatch samples of the quad bench run two at a time, the divider's characterisation
-points, the toggle grid below 400 MHz and the repeated runs at 3.6 V.
+stages: the divider's characterisation points, the settling periods of the quad bench, which
+runs 32 times, the toggle grid below 400 MHz and the repeated runs at 3.6 V.
