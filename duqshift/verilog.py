@@ -46,7 +46,8 @@ _EXPRESSION = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*|^[!&|^()\s]")
 
 
 def _data_source(cell, cell_name, output, function):
-    """The next state of the flip-flop that the output shows, as a Verilog expression."""
+    """The level that the output takes at its clock edge, as a Verilog expression: the next state
+    of its flip-flop, inverted where the output shows the flip-flop's complement."""
     owners = [group for group in cell.get_groups("ff") if function in group.args]
     if len(owners) != 1:
         raise VerilogError(f"{cell_name}/{output}: no single ff holds {function}")
@@ -60,6 +61,12 @@ def _data_source(cell, cell_name, output, function):
         position += match.end()
     if not text:
         raise VerilogError(f"{cell_name}/{output}: the ff of {function} has no next_state")
+    if function != owners[0].args[0]:
+        if re.fullmatch(r"!\s*[A-Za-z_][A-Za-z0-9_]*", text):
+            return text[1:].strip()
+        if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", text):
+            return "!" + text
+        return f"!({text})"
     return text
 
 

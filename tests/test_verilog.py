@@ -84,17 +84,29 @@ def test_garbled_or_small_table_fails(tmp_path):
 def _edges(text):
     return {(match.group(1), match.group(2), match.group(3), match.group(4)):
             (float(match.group(5)), float(match.group(6))) for match in re.finditer(
-                r"\((posedge|negedge) (\w+) => \((\w+) : ([^)]+)\)\) = \(([\d.e-]+), "
+                r"\((posedge|negedge) (\w+) => \((\w+) : (.+?)\)\) = \(([\d.e-]+), "
                 r"([\d.e-]+)\);", text)}
 
 
 def test_edge_arcs_name_their_edge_and_data():
     library = corners.read_liberty(case("specify_clocked.lib"))
     block = verilog.specify_block(library, "duq_case_ring", "case")
-    # the pulse width group carries no path, and each output takes its flip-flop's next state
+    # The pulse width group carries no path. Q shows IQ and takes its next state R; R shows the
+    # complement of IR, whose next state is !Q, so R takes Q.
     assert _edges(block) == {("posedge", "CLK", "Q", "R"): (0.133, 0.233),
-                             ("negedge", "CLK", "R", "!Q"): (0.333, 0.433)}
+                             ("negedge", "CLK", "R", "Q"): (0.333, 0.433)}
     assert "0.05" not in block
+
+
+@pytest.mark.parametrize("old, new, output, data", [
+    ('function : "IQ";', 'function : "IQN";', "Q", "!R"),
+    ('next_state : "!Q";', 'next_state : "Q | R";', "R", "!(Q | R)")])
+def test_an_output_that_shows_the_complement_takes_the_inverted_next_state(tmp_path, old, new,
+                                                                           output, data):
+    path = tmp_path / "complement.lib"
+    path.write_text(open(case("specify_clocked.lib")).read().replace(old, new))
+    block = verilog.specify_block(corners.read_liberty(str(path)), "duq_case_ring", "case")
+    assert {(edge[2], edge[3]) for edge in _edges(block)} >= {(output, data)}
 
 
 @pytest.mark.parametrize("old, new, words", [

@@ -30,8 +30,8 @@ module duq_div2q_1 (
     // entry 3, 3 of each table: input slew 0.3294 ns, load 0.0648 pF
     specify
         (posedge CLK => (Q0 : !Q90)) = (0.49923, 0.51793);
-        (posedge CLK => (Q180 : !Q90)) = (0.504568, 0.512059);
-        (negedge CLK => (Q270 : Q0)) = (0.487556, 0.51812);
+        (posedge CLK => (Q180 : Q90)) = (0.504568, 0.512059);
+        (negedge CLK => (Q270 : !Q0)) = (0.487556, 0.51812);
         (negedge CLK => (Q90 : Q0)) = (0.485937, 0.519586);
     endspecify
 
