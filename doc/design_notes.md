@@ -544,6 +544,30 @@ into two NOR inputs, so a latch is not written within the 250 ps that it is open
 div2q_fmax bench gives 1500 MHz at ss and 2500 MHz at tt, the same as sg13g2_dfrbp_1 wired as a
 divider. The quad rows at ss stand pending with this figure.
 
+### Speed at ss
+
+A study on the extracted cell looked for sizes that let the divider run at 2000 MHz at ss. Each
+variant below was drawn, checked in drc and lvs, extracted and run through the quad and
+div2q_fmax benches. None divides at 2000 MHz at ss.
+
+| Variant | quad at tt: phase / width / gap | quad at ss, 2000 MHz | div2q_fmax tt / ss (MHz) |
+|---|---|---|---|
+| drawn | 1.56 / 1.02 / 7.05 | skips clock edges | 2500 / 1500 |
+| clock inverters M3/M4, M7 to M10 at 1.0 / 2.0 um and M1/M2 at 0.3 / 0.6 um, keepers 0.3 / 0.3 um, output inverters 0.9 / 1.5 um | 1.69 / 1.23 / 6.70 | skips clock edges | 3000 / 1500 |
+| the same with a second clocked inverter column beside each (22.08 um wide) | 2.22 / 1.14 / 3.55 | skips clock edges | 3000 / 1500 |
+
+At ss a latch node crosses mid-swing about 165 ps after ck, with the drawn clock inverters or
+with stronger ones, and reaches its rail only after about 300 ps, longer than the 250 ps for
+which the latch is open. The clocked inverters already have the widest fingers that a row holds
+with two lanes (0.5 um NMOS, 1.0 um PMOS). Each latch node carries about 20 fF, of which about 8
+fF is wiring, and 2.1 fF of that lies between iqa and iqa_n, whose trunks are neighbours and
+switch in opposite directions. A second column of clocked inverters added its own wiring and
+gained little. Runs on the extracted netlist with its capacitances scaled point the same way:
+halving the wiring on the latch nodes did more than any size. A keeper NMOS under 0.3 um cannot
+hold a contact in this row, and narrower keepers in those runs let the ring fail at ss. The
+drawn cell keeps its sizes, which give the best tt figures of the three, and the next layout
+must shorten the latch nodes' wiring.
+
 ### Layout
 
 ![duq_div2q_1 layout](pictures/duq_div2q_1.png)
