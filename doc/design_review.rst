@@ -355,7 +355,9 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - The extracted divider divides only up to 1500 MHz at ss, where the quad bench drives
        2000 MHz. It skips clock edges: ph0 rose 3 times where the bench waits for 5.
      - high
-     - None yet. The design notes give the delays along the loop at ss.
+     - None yet. Two drawn variants (stronger clock inverters with narrower keepers, and a
+       second clocked inverter column) stayed at 1500 MHz. The design notes (duq_div2q_1,
+       Speed at ss) give them and point at the wiring of the latch nodes.
      - The quad rows at ss in signoff run, pending with this figure, and div2q_fmax.
    * - 15
      - Exchanging the data and clock gates inside one series pair of a clocked inverter is the
