@@ -764,11 +764,7 @@ def characterise_clocked(cell, corner, netlist, ports, runs, jobs, index, pulse_
 
     capacitance = {}
     for edge, values in charges.items():
-        if not values:
-            raise CharacteriseError(f"{cell.name}/{clock}: no run resolved the clock ramp "
-                                    "finely enough for its charge")
-        capacitance[edge] = sorted(values)[len(values) // 2] * 1e12
-        capacitance[f"{edge}_range"] = [min(values) * 1e12, max(values) * 1e12]
+        capacitance.update(_capacitance(edge, values, f"{cell.name}/{clock}", "clock"))
 
     widths = [results[("pulse", i)] for i in range(len(pulse_slews))]
     pulses = {kind: [] for kind in ("high", "low")}
@@ -792,6 +788,15 @@ def _state_key(state):
 def _table(rows):
     return [[round(value, 9) for value in row] for row in rows]
 
+
+
+def _capacitance(edge, values, where, ramp):
+    """The median of one edge's capacitances over the runs, in pF, and their range."""
+    if not values:
+        raise CharacteriseError(f"{where}: no run resolved the {ramp} ramp finely enough for its "
+                                "charge")
+    return {edge: sorted(values)[len(values) // 2] * 1e12,
+            f"{edge}_range": [min(values) * 1e12, max(values) * 1e12]}
 
 def characterise(cell_name, corner_name, netlist, work, jobs, specification):
     cell = library.cell(cell_name)
@@ -890,11 +895,7 @@ def characterise(cell_name, corner_name, netlist, work, jobs, specification):
     for pin, edges in charges.items():
         entry = {}
         for edge, values in edges.items():
-            if not values:
-                raise CharacteriseError(f"{cell.name}/{pin}: no run resolved the input ramp "
-                                        "finely enough for its charge")
-            entry[edge] = sorted(values)[len(values) // 2] * 1e12
-            entry[f"{edge}_range"] = [min(values) * 1e12, max(values) * 1e12]
+            entry.update(_capacitance(edge, values, f"{cell.name}/{pin}", "input"))
         output["capacitance_pf"][pin] = entry
     return output
 
