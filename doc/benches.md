@@ -208,6 +208,12 @@ On the extracted cells (signoff sim of the layout of commit 6327e2a, which the C
 | ph2 | 181.66 | 88.88 | 23.98 | 7.05 |
 | ph3 | 270.54 | 89.46 | 24.01 | 8.41 |
 
+![the four phases at tt](pictures/quad_tt.svg)
+
+The picture shows the first two judged output periods of the tt run in the CI run of commit
+c9ffff8, drawn by duqshift/plot.py from the run's quad.dat (`python3 -m duqshift.plot quad.dat
+--bench quad --mhz 2000 --vout 1.2 --title ... -o doc/pictures/quad_tt.svg`).
+
 Before the cells were drawn, the bench ran on stand-in schematic netlists of a first sizing (no
 parasitics), with headers as signoff writes them. Those runs took about 6 s each.
 
