@@ -555,6 +555,7 @@ div2q_fmax benches. None divides at 2000 MHz at ss.
 | drawn | 1.56 / 1.02 / 7.05 | skips clock edges | 2500 / 1500 |
 | clock inverters M3/M4, M7 to M10 at 1.0 / 2.0 um and M1/M2 at 0.3 / 0.6 um, keepers 0.3 / 0.3 um, output inverters 0.9 / 1.5 um | 1.69 / 1.23 / 6.70 | skips clock edges | 3000 / 1500 |
 | the same with a second clocked inverter column beside each (22.08 um wide) | 2.22 / 1.14 / 3.55 | skips clock edges | 3000 / 1500 |
+| drawn sizes, with each band's clock trunk between the two node trunks of its latch | 1.56 / 1.62 / 7.79 | skips clock edges | 2500 / 1500 |
 
 At ss a latch node crosses mid-swing about 165 ps after ck, with the drawn clock inverters or
 with stronger ones, and reaches its rail only after about 300 ps, longer than the 250 ps for
@@ -562,11 +563,12 @@ which the latch is open. The clocked inverters already have the widest fingers t
 with two lanes (0.5 um NMOS, 1.0 um PMOS). Each latch node carries about 20 fF, of which about 8
 fF is wiring, and 2.1 fF of that lies between iqa and iqa_n, whose trunks are neighbours and
 switch in opposite directions. A second column of clocked inverters added its own wiring and
-gained little. Runs on the extracted netlist with its capacitances scaled point the same way:
-halving the wiring on the latch nodes did more than any size. A keeper NMOS under 0.3 um cannot
-hold a contact in this row, and narrower keepers in those runs let the ring fail at ss. The
-drawn cell keeps its sizes, which give the best tt figures of the three, and the next layout
-must shorten the latch nodes' wiring.
+gained little, and a clock trunk between the two nodes' trunks, which takes their coupling to
+each other away, gave nothing at ss and a wider width error at tt. Runs on the extracted netlist
+with its capacitances scaled point the same way: halving the wiring on the latch nodes did more
+than any size. A keeper NMOS under 0.3 um cannot hold a contact in this row, and narrower
+keepers in those runs let the ring fail at ss. The drawn cell keeps its sizes, which give the
+best tt figures of the three, and the next layout must shorten the latch nodes' wiring.
 
 ### Layout
 
