@@ -568,7 +568,7 @@ each other away, gave nothing at ss and a wider width error at tt. Runs on the e
 with its capacitances scaled point the same way: halving the wiring on the latch nodes did more
 than any size. A keeper NMOS under 0.3 um cannot hold a contact in this row, and narrower
 keepers in those runs let the ring fail at ss. The drawn cell keeps its sizes, which give the
-best tt figures of the three, and the next layout must shorten the latch nodes' wiring.
+best tt figures of these, and the next layout must shorten the latch nodes' wiring.
 
 ### Layout
 
