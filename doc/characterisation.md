@@ -149,6 +149,11 @@ Near the boundary the latch resolves slowly, within 1 to 2 ns at ss, so the widt
 1 ns lie up to 6% above the boundary that this check finds at 2 ns. signoff's arcs check asks that
 the cell works at the stated width and is disturbed 30% short of it.
 
+On the drawn cell, the Liberty of commit c9ffff8 states 137.9 ps (high) and 143.1 ps (low) at
+tt and 231.3 and 235.4 ps at ss, at the fastest slew (18.6 ps). In the CI run of that commit
+signoff's arcs check found the cell working at 145.6 and 150.8 ps and disturbed at 96.6 and
+100.2 ps at tt, and working at 243.6 and 247.7 ps and disturbed at 161.9 and 164.8 ps at ss.
+
 ## duq_lsup_1 beside sg13g2_buf_1
 
 At the middle of the table (input slew 0.3294 ns, load 0.0648 pF), from the Liberty files of
