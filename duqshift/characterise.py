@@ -274,24 +274,13 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
     vout = corner.supply(cell.pins[arc["output"]].level)
     names = _measures(cell)
 
-    settle = settle_guess(load_pf)
-    probe = None
-    for attempt in range(SETTLE_TRIES):
-        name = f"probe{attempt}"
-        deck = timing_deck(cell, corner, netlist, ports, arc, side, load_pf, slews[:1],
-                           [settle], [_step_ps(settle * 1000 / STEPS_PER_SETTLE)])
-        points = run_ngspice(deck, folder, name)
-        path = os.path.join(folder, f"{name}.sp")
-        if len(points) != 1:
-            raise CharacteriseError(f"{path}: {len(points)} points printed of 1")
-        _require(points[0], ["end1", "end2"], path, 0)
-        if _settled(points[0], vout):
-            _require(points[0], names, path, 0)
-            probe = points[0]
-            break
-        settle *= 2
+    probe, last = _probe(
+        folder, slews[0], settle_guess(load_pf),
+        lambda slews, settles, steps: timing_deck(cell, corner, netlist, ports, arc, side,
+                                                  load_pf, slews, settles, steps),
+        ["end1", "end2"], lambda values: _settled(values, vout), names)
     if probe is None:
-        crossed = "delay1" in points[0] and "delay2" in points[0]
+        crossed = "delay1" in last and "delay2" in last
         raise CharacteriseError(
             f"{folder}: the output of {cell.name} "
             f"{'did not settle' if crossed else 'never crossed its threshold'} within "
@@ -308,6 +297,24 @@ def timing_job(cell, corner, netlist, ports, arc, side, load_pf, slews, folder):
         ["end1", "end2"], lambda values: _settled(values, vout), names,
         lambda window: {"window1": window, "window2": window},
         f"the output of {cell.name} did not settle within {SETTLE_TRIES} doublings of its window")
+
+
+def _probe(folder, slew, settle, make_deck, ends, settled, names):
+    """One slew with its window doubled until the outputs settle: the settled point, or None
+    and the last point after SETTLE_TRIES runs."""
+    for attempt in range(SETTLE_TRIES):
+        name = f"probe{attempt}"
+        deck = make_deck([slew], [settle], [_step_ps(settle * 1000 / STEPS_PER_SETTLE)])
+        points = run_ngspice(deck, folder, name)
+        path = os.path.join(folder, f"{name}.sp")
+        if len(points) != 1:
+            raise CharacteriseError(f"{path}: {len(points)} points printed of 1")
+        _require(points[0], ends, path, 0)
+        if settled(points[0]):
+            _require(points[0], names, path, 0)
+            return points[0], points[0]
+        settle *= 2
+    return None, points[0]
 
 
 def _settle_each(folder, slews, settles, step, make_deck, ends, settled, names, windows, failure):
@@ -512,24 +519,14 @@ def clocked_job(cell, corner, netlist, ports, windows, load_pf, slews, folder):
     names = _clocked_measures(cell, windows)
     delays = [name for name in names if name.startswith(("delay", "slew"))]
 
-    settle = settle_guess(load_pf)
-    probe = None
-    for attempt in range(SETTLE_TRIES):
-        name = f"probe{attempt}"
-        deck = clocked_deck(cell, corner, netlist, ports, windows, load_pf, slews[:1],
-                            [settle], [_step_ps(settle * 1000 / STEPS_PER_SETTLE)])
-        points = run_ngspice(deck, folder, name)
-        path = os.path.join(folder, f"{name}.sp")
-        if len(points) != 1:
-            raise CharacteriseError(f"{path}: {len(points)} points printed of 1")
-        _require(points[0], _ends(cell, windows), path, 0)
-        if _clocked_settled(cell, corner, windows, points[0]):
-            _require(points[0], names, path, 0)
-            probe = points[0]
-            break
-        settle *= 2
+    probe, last = _probe(
+        folder, slews[0], settle_guess(load_pf),
+        lambda slews, settles, steps: clocked_deck(cell, corner, netlist, ports, windows,
+                                                   load_pf, slews, settles, steps),
+        _ends(cell, windows), lambda values: _clocked_settled(cell, corner, windows, values),
+        names)
     if probe is None:
-        crossed = all(name in points[0] for name in delays)
+        crossed = all(name in last for name in delays)
         raise CharacteriseError(
             f"{folder}: the outputs of {cell.name} "
             f"{'did not settle' if crossed else 'did not all follow the clock'} within "
@@ -789,7 +786,6 @@ def _table(rows):
     return [[round(value, 9) for value in row] for row in rows]
 
 
-
 def _capacitance(edge, values, where, ramp):
     """The median of one edge's capacitances over the runs, in pF, and their range."""
     if not values:
@@ -797,6 +793,7 @@ def _capacitance(edge, values, where, ramp):
                                 "charge")
     return {edge: sorted(values)[len(values) // 2] * 1e12,
             f"{edge}_range": [min(values) * 1e12, max(values) * 1e12]}
+
 
 def characterise(cell_name, corner_name, netlist, work, jobs, specification):
     cell = library.cell(cell_name)
