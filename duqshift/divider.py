@@ -181,12 +181,9 @@ def check_grid(specification):
         rows = corners.read_specification(specification).get("spec", [])
     except corners.CornerError as error:
         raise DividerError(str(error)) from None
-    for entry in rows:
-        if entry.get("figure", "").startswith("div2q_fmax."):
-            for key in ("min", "max"):
-                if key in entry and entry[key] != 0 and entry[key] not in GRID_MHZ:
-                    raise DividerError(f"{specification}: row {entry.get('name')}: "
-                                       f"{entry[key]} MHz is not on the grid")
+    for name, limit in toggle.off_grid(rows, GRID_MHZ,
+                                       lambda figure: figure.startswith("div2q_fmax.")):
+        raise DividerError(f"{specification}: row {name}: {limit} MHz is not on the grid")
 
 
 def scan(bench, log):

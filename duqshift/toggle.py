@@ -279,15 +279,20 @@ def duty_limit(specification, row=None, cell=None):
     raise ToggleError(f"{specification}: no duty row " + (row or f"for toggle_{cell}"))
 
 
+def off_grid(rows, grid, takes):
+    """(row name, limit) of each non-zero min or max off the grid, among the rows whose figure
+    takes() accepts."""
+    return [(entry.get("name"), entry[key]) for entry in rows if takes(entry.get("figure", ""))
+            for key in ("min", "max") if key in entry and entry[key] != 0
+            and entry[key] not in grid]
+
+
 def check_grid(specification):
     """Every fmax limit of the specification must lie on the grid."""
-    for entry in _rows(specification):
-        figure = entry.get("figure", "")
-        if figure.startswith("toggle_") and figure.endswith(".fmax_mhz"):
-            for key in ("min", "max"):
-                if key in entry and entry[key] != 0 and entry[key] not in GRID_MHZ:
-                    raise ToggleError(f"{specification}: row {entry.get('name')}: "
-                                      f"{entry[key]} MHz is not on the grid")
+    for name, limit in off_grid(_rows(specification), GRID_MHZ,
+                                lambda figure: figure.startswith("toggle_")
+                                and figure.endswith(".fmax_mhz")):
+        raise ToggleError(f"{specification}: row {name}: {limit} MHz is not on the grid")
 
 
 def _rows(specification):
