@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import numpy
 
-from duqshift import characterise, toggle
+from duqshift import characterise, library, toggle
 
 DIVIDER = "duq_div2q_1"
 NOR = "duq_nor25_1"
@@ -14,8 +14,9 @@ OUTPUTS = ("q0", "q90", "q180", "q270")
 PHASES = ("ph0", "ph1", "ph2", "ph3")
 # the two outputs of each latch, which switch on the same CLK edge
 PAIRS = {"a": ("q0", "q180"), "b": ("q90", "q270")}
-# power-up state of the ring
-START = {"iqa": 0, "iqa_n": 1, "iqb": 0, "iqb_n": 1}
+# power-up state of the ring, every state at 0 as its Liberty and Verilog take it
+START = {net: level for storage in library.cell(DIVIDER).storage
+         for net, level in zip(storage.nets, (0, 1))}
 
 # counts of output periods
 SETTLE_PERIODS = 4
