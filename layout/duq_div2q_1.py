@@ -119,9 +119,6 @@ upper.column("M8", "M7")
 upper.column("M10", "M9")
 for nmos, pmos in (("M1", "M2"), ("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
     route.column_gates(placer[nmos], placer[pmos])
-for nmos, pmos in (("M1", "M2"),):
-    route.column_strips(placer[nmos], placer[pmos], 1)
-for nmos, pmos in (("M3", "M4"), ("M5", "M6"), ("M7", "M8"), ("M9", "M10")):
     route.column_strips(placer[nmos], placer[pmos], 1)
 
 # latch columns, spaced so that the clock stubs beside a clocked inverter keep a Metal2 pitch
