@@ -167,8 +167,8 @@ each in the judged periods, when the complement of a pair does not switch within
 its partner, or when a phase or output does not come above 90% and below 10% of VDD between its
 edges.
 
-The mismatch row (quad_phase_mismatch, 30 samples at tt) runs the same command once per
-sample. signoff then writes a header that selects the kit's mismatch sections (mos_tt_mismatch)
+The mismatch rows (quad_phase_mismatch and quad_gap_mismatch, 30 samples at tt) run the same
+command once per sample. signoff then writes a header that selects the kit's mismatch sections (mos_tt_mismatch)
 with the sample's seed (.option seed), and the bench includes that header as it is.
 
 ### Checks of the method
@@ -199,7 +199,7 @@ On the extracted cells (signoff sim of the layout of commit 6327e2a, which the C
 |---|---|---|---|---|---|
 | tt | 1.56 | 1.02 | 7.05 | -7.41 / -6.95 | 0.15 |
 | ss | no figure: the divider skips clock edges at 2000 MHz | | | | |
-| tt, 30 mismatch samples | 1.26 to 4.67, sigma 0.90, 3 sigma about the mean 5.22 | 0.70 to 2.03 | -2.59 to 10.96 | | |
+| tt, 30 mismatch samples | 1.26 to 4.67, sigma 0.90, 3 sigma about the mean 5.22 | 0.70 to 2.03 | -2.59 to 10.96, mean 3.27, sigma 3.14, 3 sigma below the mean -6.15 | | |
 
 | Phase at tt | Position (degrees) | Spacing to the next (degrees) | Width (%) | Gap after it (ps) |
 |---|---|---|---|---|

@@ -301,7 +301,7 @@ skew at the rate in ps.
 | 0.6 / 12, 0.9 / 0.8, drawn | extracted | 4000: 126 / 134 / -8 | 2750: 190 / 201 / -11 |
 
 The toggle bench in signoff gives the drawn cell 4000 MHz at tt and 2750 MHz at ss, which meets
-both binding rows (2000 and 1000 MHz) and both goals (4000 and 2000 MHz). With A at 3.6 V it gives
+both binding rows (2000 and 1000 MHz) but neither goal (5500 and 3500 MHz). With A at 3.6 V it gives
 3750 MHz at tt and 1600 MHz at ss, where the duty error is 4.9 points at the rate.
 
 The same sizes on the extracted netlist at the corners of make corners, with the level of A in
