@@ -379,3 +379,9 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - medium
      - Only print lines are read.
      - tests/test_characterise.py (measure echoes stay out of the point before).
+   * - 18
+     - OpenSTA drops a min_pulse_width arc on a clock pin with no setup or hold check, so a
+       2000 MHz CLK at ss, where the divider skips edges, timed clean.
+     - high
+     - min_period on CLK, from continuous clocking.
+     - tests/test_min_period.py.

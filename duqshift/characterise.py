@@ -689,9 +689,39 @@ def clocked_leakage_job(cell, corner, netlist, ports, states, folder):
     return found
 
 
+def period_job(cell, corner, netlist, folder):
+    """The shortest clock period at which the cell keeps dividing in continuous clocking, with
+    the specification's clock ramp and unit load on every output.
+
+    Single pulses with time to settle, as the pulse width search gives them, pass clocks that
+    the ring can't follow, so the period is searched on the divider's own bench.
+    """
+    from duqshift import divider  # it imports this module
+
+    if cell.name != divider.DIVIDER:
+        raise CharacteriseError(f"{cell.name}: no bench finds its clock period")
+    clock, vin = _clock(cell, corner)
+    try:
+        ramp_ps, load_ff = corner.params["ramp_ps"], corner.params["unit_load_ff"]
+    except KeyError as error:
+        raise CharacteriseError(f"corner {corner.name} has no {error} in params") from None
+    bench = divider.Bench(_header(f"{cell.name} {corner.name}: continuous clocking", corner,
+                                  netlist),
+                          netlist, folder, vin, 1e-12 * ramp_ps, 1e-15 * load_ff,
+                          reference=False)
+    try:
+        mhz, points = divider.least_period(bench)
+    except divider.DividerError as error:
+        raise CharacteriseError(f"{folder}: {error}") from None
+    return {"clock": clock, "clk_max_mhz": mhz, "min_period_ns": round(1e3 / mhz, 9),
+            "ramp_ps": ramp_ps, "load_pf": 1e-3 * load_ff,
+            "points": [{"mhz": point.mhz, "passed": point.passed, "reason": point.reason}
+                       for point in points]}
+
+
 def characterise_clocked(cell, corner, netlist, ports, runs, jobs, index, pulse_slews):
-    """Tables of a clocked cell: edge arcs, pulse widths, leakage and the clock's
-    capacitance. Each clock edge's energy is shared by the outputs that it moves."""
+    """Tables of a clocked cell: edge arcs, pulse widths, the clock period, leakage and the
+    clock's capacitance. Each clock edge's energy is shared by the outputs that it moves."""
     slews, loads = index["slews"], index["loads"]
     storage_nets(netlist, cell)
     windows = library.cycle(cell)
@@ -707,6 +737,8 @@ def characterise_clocked(cell, corner, netlist, ports, runs, jobs, index, pulse_
               for i, slew in enumerate(pulse_slews)]
     tasks.append((("leakage",), (clocked_leakage_job, cell, corner, netlist, ports, states,
                                  os.path.join(runs, "leakage"))))
+    tasks.insert(0, (("period",), (period_job, cell, corner, netlist,
+                                   os.path.join(runs, "period"))))
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
         futures = [(key, pool.submit(task[0], *task[1:])) for key, task in tasks]
         results = {key: future.result() for key, future in futures}
@@ -771,7 +803,7 @@ def characterise_clocked(cell, corner, netlist, ports, runs, jobs, index, pulse_
     if not pulses["high"] or not pulses["low"]:
         raise CharacteriseError(f"{cell.name}: no clock pulse of both kinds moves an output")
     return {"arcs": arcs, "capacitance_pf": {clock: capacitance}, "leakage": leakage,
-            "pulse_slews_ns": pulse_slews,
+            "period": results[("period",)], "pulse_slews_ns": pulse_slews,
             "pulse_ns": {clock: {**pulses, "races": [
                 {"kind": race["kind"], "before": race["before"],
                  "widths_ns": [round(per_race[k], 9) for per_race in widths]}

@@ -10,6 +10,8 @@ from duqshift import characterise, corners, quad, toggle
 DIVIDER = quad.DIVIDER
 REFERENCE = "sg13g2_dfrbp_1"
 GRID_MHZ = tuple(range(1000, 12001, 500))
+# the Liberty's min_period, scanned from the bottom up to the first point that fails
+PERIOD_GRID_MHZ = tuple(range(100, 12001, 100))
 
 SETTLE_CYCLES = 8
 JUDGED_CYCLES = 8
@@ -21,8 +23,14 @@ SWING_LOW, SWING_HIGH = toggle.SWING_LOW, toggle.SWING_HIGH
 DIVIDER_OUTPUTS = {"q0": 1, "q90": -1, "q180": 1, "q270": -1}
 REFERENCE_OUTPUTS = {"reference_q": 1, "reference_q_n": 1}
 ORDER = ("q0", "q90", "q180", "q270")
-COLUMNS = ["time", "v(clk)"] + [f"v({name})" for name in
-                                list(DIVIDER_OUTPUTS) + list(REFERENCE_OUTPUTS)]
+
+
+def columns(reference=True):
+    names = list(DIVIDER_OUTPUTS) + (list(REFERENCE_OUTPUTS) if reference else [])
+    return ["time", "v(clk)"] + [f"v({name})" for name in names]
+
+
+COLUMNS = columns()
 
 
 class DividerError(Exception):
@@ -105,40 +113,42 @@ def clock_edge(ramp, period):
     return min(ramp, period / 4)
 
 
-def read_waveforms(path):
+def read_waveforms(path, expected=COLUMNS):
     try:
-        _, data = characterise.read_wrdata(path, COLUMNS)
+        _, data = characterise.read_wrdata(path, expected)
     except characterise.CharacteriseError as error:
         raise DividerError(str(error)) from None
-    return data[:, 0], {name[2:-1]: data[:, index] for index, name in enumerate(COLUMNS[1:], 1)}
+    return data[:, 0], {name[2:-1]: data[:, index] for index, name in enumerate(expected[1:], 1)}
 
 
 @dataclass
 class Bench:
-    header: str
+    preamble: list  # lines that bring in the models and the netlist
     netlist: str
     folder: str
     vdd: float
     ramp: float
     load: float
+    reference: bool = True
 
     def deck(self, grid):
         divider = characterise.subckt_ports(self.netlist, DIVIDER)
-        reference = characterise.subckt_ports(self.netlist, REFERENCE)
         period = 1e-6 / grid[0]
-        lines = [f"* div2q_fmax: {DIVIDER} and {REFERENCE} as dividers by two",
-                 f".include {self.header}", f".include {self.netlist}",
+        title = f"{DIVIDER} and {REFERENCE} as dividers by two" if self.reference else \
+            f"{DIVIDER} as a divider by two"
+        lines = [f"* div2q_fmax: {title}", *self.preamble,
                  f"vvdd VDD 0 {self.vdd:g}", "vvss VSS 0 0",
                  quad.clock_source(self.vdd, period, clock_edge(self.ramp, period)),
                  quad.instance("xdut", DIVIDER, divider,
                                {"CLK": "CLK", "Q0": "Q0", "Q90": "Q90", "Q180": "Q180",
-                                "Q270": "Q270", "VDD": "VDD", "VSS": "VSS"}),
-                 quad.instance("xreference", REFERENCE, reference,
-                               {"CLK": "CLK", "D": "REFERENCE_Q_N", "Q": "REFERENCE_Q",
-                                "Q_N": "REFERENCE_Q_N", "RESET_B": "VDD", "VDD": "VDD",
-                                "VSS": "VSS"})]
-        for name in list(DIVIDER_OUTPUTS) + list(REFERENCE_OUTPUTS):
-            lines.append(f"cload_{name} {name.upper()} 0 {self.load:g}")
+                                "Q270": "Q270", "VDD": "VDD", "VSS": "VSS"})]
+        if self.reference:
+            lines.append(quad.instance(
+                "xreference", REFERENCE, characterise.subckt_ports(self.netlist, REFERENCE),
+                {"CLK": "CLK", "D": "REFERENCE_Q_N", "Q": "REFERENCE_Q", "Q_N": "REFERENCE_Q_N",
+                 "RESET_B": "VDD", "VDD": "VDD", "VSS": "VSS"}))
+        for name in columns(self.reference)[2:]:
+            lines.append(f"cload_{name[2:-1]} {name[2:-1].upper()} 0 {self.load:g}")
         lines += [quad.start_state(self.vdd), ".control", "set num_threads=1",
                   "set wr_singlescale", "set wr_vecnames"]
         for mhz in grid:
@@ -149,29 +159,31 @@ class Bench:
                       f"{edge:.6g} {period / 2 - edge:.6g} {period:.6g} ]",
                       f"tran {period / STEPS_PER_PERIOD:.6g} {stop:.6g} 0 "
                       f"{period / STEPS_PER_PERIOD:.6g}",
-                      f"wrdata divider_{mhz}.dat {' '.join(COLUMNS[1:])}", "destroy all"]
+                      f"wrdata divider_{mhz}.dat {' '.join(columns(self.reference)[1:])}",
+                      "destroy all"]
         lines += ["quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
     def run(self, grid):
-        """One ngspice process over several grid points; both circuits' points at each."""
+        """One ngspice process over several grid points; the points of both circuits at each,
+        the reference's None where it is left out."""
         name = f"divider_{grid[0]}"
         characterise.run_ngspice(self.deck(grid), self.folder, name)
         quad.check_start(os.path.join(self.folder, f"{name}.log"))
         found = []
         for mhz in grid:
             path = os.path.join(self.folder, f"divider_{mhz}.dat")
-            times, waves = read_waveforms(path)
+            times, waves = read_waveforms(path, columns(self.reference))
             try:
-                found.append((
-                    judge(times, waves["clk"], {name: (waves[name], sense) for name, sense
-                                                in DIVIDER_OUTPUTS.items()},
-                          self.vdd, mhz, ORDER),
-                    judge(times, waves["clk"], {name: (waves[name], sense) for name, sense
-                                                in REFERENCE_OUTPUTS.items()},
-                          self.vdd, mhz)))
+                ours = judge(times, waves["clk"], {name: (waves[name], sense) for name, sense
+                                                   in DIVIDER_OUTPUTS.items()},
+                             self.vdd, mhz, ORDER)
+                theirs = judge(times, waves["clk"], {name: (waves[name], sense) for name, sense
+                                                     in REFERENCE_OUTPUTS.items()},
+                               self.vdd, mhz) if self.reference else None
             except DividerError as error:
                 raise DividerError(f"{path}: {error}") from None
+            found.append((ours, theirs))
         return found
 
 
@@ -186,20 +198,34 @@ def check_grid(specification):
         raise DividerError(f"{specification}: row {name}: {limit} MHz is not on the grid")
 
 
-def scan(bench, log):
-    """Grid points from the bottom up, until both circuits have failed one."""
+def scan(bench, log, grid=GRID_MHZ):
+    """Grid points from the bottom up, until every circuit of the bench has failed one."""
     divider, reference = [], []
-    for first in range(0, len(GRID_MHZ), POINTS_PER_RUN):
-        for ours, theirs in bench.run(GRID_MHZ[first:first + POINTS_PER_RUN]):
+    for first in range(0, len(grid), POINTS_PER_RUN):
+        for ours, theirs in bench.run(grid[first:first + POINTS_PER_RUN]):
             divider.append(ours)
-            reference.append(theirs)
+            if theirs is not None:
+                reference.append(theirs)
             for circuit, point in ((DIVIDER, ours), (REFERENCE, theirs)):
-                print(f"{point.mhz:6g} MHz {circuit} {'pass' if point.passed else 'fail'} "
-                      f"{point.reason}", file=log, flush=True)
+                if point is not None:
+                    print(f"{point.mhz:6g} MHz {circuit} {'pass' if point.passed else 'fail'} "
+                          f"{point.reason}", file=log, flush=True)
         if not all(point.passed for point in divider) and \
-                not all(point.passed for point in reference):
+                not (bench.reference and all(point.passed for point in reference)):
             break
     return divider, reference
+
+
+def least_period(bench):
+    """The highest CLK of PERIOD_GRID_MHZ at which the divider alone divides, together with
+    every point below it, and the points judged."""
+    os.makedirs(bench.folder, exist_ok=True)
+    with open(os.path.join(bench.folder, "grid.txt"), "w") as log:
+        points, _ = scan(bench, log, PERIOD_GRID_MHZ)
+    mhz = toggle.rate(points, PERIOD_GRID_MHZ)
+    if mhz == 0:
+        raise DividerError(f"{DIVIDER} fails at {PERIOD_GRID_MHZ[0]} MHz: {points[0].reason}")
+    return mhz, points
 
 
 def main(arguments=None):
@@ -209,8 +235,9 @@ def main(arguments=None):
     try:
         check_grid(args.specification)
         folder = toggle.environment("SIGNOFF_DIR")
-        bench = Bench(os.path.abspath(toggle.environment("SIGNOFF_HEADER")),
-                      os.path.abspath(toggle.environment("SIGNOFF_NETLIST")), folder,
+        netlist = os.path.abspath(toggle.environment("SIGNOFF_NETLIST"))
+        header = os.path.abspath(toggle.environment("SIGNOFF_HEADER"))
+        bench = Bench([f".include {header}", f".include {netlist}"], netlist, folder,
                       float(toggle.environment("SIGNOFF_VDD")),
                       1e-12 * float(toggle.environment("SIGNOFF_RAMP_PS")),
                       1e-15 * float(toggle.environment("SIGNOFF_UNIT_LOAD_FF")))

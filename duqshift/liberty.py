@@ -59,6 +59,18 @@ def pulse_slews(results):
     return found[0] if found else None
 
 
+def min_period(result, cell, clock):
+    """The shortest period of continuous clocking, which OpenSTA checks on a clock pin that has
+    no setup or hold check, where it drops the pulse width arcs."""
+    period = result.get("period")
+    if period is None or period.get("clock") != clock:
+        raise LibertyError(f"{cell.name}/{clock}: no clock period was measured")
+    if not period.get("min_period_ns", 0) > 0:
+        raise LibertyError(f"{cell.name}/{clock}: the clock period "
+                           f"{period.get('min_period_ns')} ns is not a positive time")
+    return period["min_period_ns"]
+
+
 def kit_header(kit_library, result):
     """The kit's units and thresholds, checked against those the tables were measured at."""
     found = {}
@@ -178,6 +190,8 @@ def cell_group(cell, result, area, corner):
                 Attribute("rise_capacitance_range", [_number(v) for v in entry["rise_range"]]),
                 Attribute("fall_capacitance", _number(fall)),
                 Attribute("fall_capacitance_range", [_number(v) for v in entry["fall_range"]])]
+        if name in clocks:
+            pin.append(Attribute("min_period", _number(min_period(result, cell, name))))
         subgroups = []
         if name in clocks:
             widths = result.get("pulse_ns", {}).get(name)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import os
 import re
@@ -7,6 +8,7 @@ import pytest
 
 from conftest import ROOT, case
 from duqshift import characterise, corners, library
+from duqshift import divider as division
 
 SPECIFICATION = os.path.join(ROOT, "signoff", "duqshift.limits.toml")
 RISE_OHMS = 1e3
@@ -45,10 +47,14 @@ def _variant(folder, **params):
 
 @pytest.fixture(scope="module")
 def result(tmp_path_factory):
-    """The behavioural divider with fast latches, characterised once."""
+    """The behavioural divider with fast latches, characterised once. It divides at every
+    point of the period grid, so the grid is cut short here, and the period has tests of its
+    own."""
     work = tmp_path_factory.mktemp("clocked")
-    return characterise.characterise("duq_div2q_1", "tt", case("char_rc_divider.spice"),
-                                     str(work), 2, SPECIFICATION)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(division, "PERIOD_GRID_MHZ", (100, 200))
+        return characterise.characterise("duq_div2q_1", "tt", case("char_rc_divider.spice"),
+                                         str(work), 2, SPECIFICATION)
 
 
 # the whole characterisation against the closed form
@@ -203,6 +209,44 @@ def test_output_that_never_follows_the_clock_fails(tmp_path, typical, divider):
     with pytest.raises(characterise.CharacteriseError, match="did not all follow the clock"):
         characterise.clocked_job(divider, typical, netlist, ports, library.cycle(divider),
                                  0.001, [0.0186], str(tmp_path / "timing"))
+
+
+# the clock period in continuous clocking
+
+def test_period_is_the_last_pass_below_the_first_failure(tmp_path, monkeypatch, typical,
+                                                         divider):
+    # the stand-in with slow latches divides up to 7300 MHz and not at 7400 (its first run on
+    # the whole grid); 7600 lies past the first run of four points and is never judged
+    monkeypatch.setattr(division, "PERIOD_GRID_MHZ", (7200, 7300, 7400, 7500, 7600))
+    netlist = _variant(str(tmp_path), up="200p", down="200p", bee="200p")
+    found = characterise.period_job(divider, typical, netlist, str(tmp_path / "period"))
+    assert (found["clock"], found["clk_max_mhz"]) == ("CLK", 7300)
+    assert found["min_period_ns"] == pytest.approx(1e3 / 7300, abs=1e-9)
+    assert [(point["mhz"], point["passed"]) for point in found["points"]] == [
+        (7200, True), (7300, True), (7400, False), (7500, False)]
+    assert (found["ramp_ps"], found["load_pf"]) == (50, pytest.approx(0.01))
+
+
+def test_period_of_a_divider_that_fails_at_the_bottom_fails(tmp_path, monkeypatch, typical,
+                                                            divider):
+    # latch B never writes, so Q90 stays low and latch A holds Q0 after its first edge
+    monkeypatch.setattr(division, "PERIOD_GRID_MHZ", (100, 200))
+    netlist = _variant(str(tmp_path), bee="1")
+    with pytest.raises(characterise.CharacteriseError, match="fails at 100 MHz: q0 does not switch"):
+        characterise.period_job(divider, typical, netlist, str(tmp_path / "period"))
+
+
+def test_period_needs_the_ramp_of_the_corner(tmp_path, typical, divider):
+    corner = dataclasses.replace(typical, params={"vddh": 3.3, "unit_load_ff": 10})
+    with pytest.raises(characterise.CharacteriseError, match="has no 'ramp_ps'"):
+        characterise.period_job(divider, corner, case("char_rc_divider.spice"),
+                                str(tmp_path / "period"))
+
+
+def test_period_of_a_cell_without_its_bench_fails(tmp_path, typical):
+    with pytest.raises(characterise.CharacteriseError, match="no bench finds its clock period"):
+        characterise.period_job(library.cell("duq_nor25_1"), typical,
+                                case("char_rc_divider.spice"), str(tmp_path / "period"))
 
 
 # missing and garbled netlists

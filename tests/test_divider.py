@@ -221,8 +221,8 @@ def test_deck_wires_the_flip_flop_as_a_divider(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt duq_div2q_1 CLK Q0 Q90 Q180 Q270 VDD VSS\n.ends\n"
                        ".subckt sg13g2_dfrbp_1 Q Q_N CLK D RESET_B VDD VSS\n.ends\n")
-    bench = divider.Bench("/some/header.spice", str(netlist), str(tmp_path), VDD, 50e-12,
-                          10e-15)
+    bench = divider.Bench([".include /some/header.spice"], str(netlist), str(tmp_path), VDD,
+                          50e-12, 10e-15)
     deck = bench.deck([1000, 12000])
     assert ".include /some/header.spice\n" in deck
     assert ("xreference REFERENCE_Q REFERENCE_Q_N CLK REFERENCE_Q_N VDD VDD VSS "
@@ -231,6 +231,65 @@ def test_deck_wires_the_flip_flop_as_a_divider(tmp_path):
         assert f"cload_{name.lower()} {name} 0 1e-14" in deck
     assert deck.count("\ntran ") == 2
     assert "wrdata divider_12000.dat v(clk) v(q0)" in deck
+
+
+def test_deck_without_the_reference_needs_no_flip_flop(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt duq_div2q_1 CLK Q0 Q90 Q180 Q270 VDD VSS\n.ends\n")
+    bench = divider.Bench(["* models"], str(netlist), str(tmp_path), VDD, 50e-12, 10e-15,
+                          reference=False)
+    deck = bench.deck([1000])
+    assert "xreference" not in deck and "REFERENCE" not in deck
+    assert "wrdata divider_1000.dat v(clk) v(q0) v(q90) v(q180) v(q270)\n" in deck
+    assert deck.count("cload_") == 4
+
+
+class StubBench:
+    """Points of a bench at the grid points that pass(mhz) and reference(mhz) accept."""
+
+    def __init__(self, passes, reference=None):
+        self.passes, self.reference_passes = passes, reference
+        self.reference = reference is not None
+        self.runs = []
+
+    def run(self, grid):
+        self.runs.append(list(grid))
+        return [(divider.Point(mhz, self.passes(mhz)),
+                 divider.Point(mhz, self.reference_passes(mhz)) if self.reference else None)
+                for mhz in grid]
+
+
+def test_scan_without_the_reference_stops_at_the_first_failing_run(tmp_path):
+    bench = StubBench(lambda mhz: mhz < 1700)
+    with open(tmp_path / "grid.txt", "w") as log:
+        ours, theirs = divider.scan(bench, log, divider.PERIOD_GRID_MHZ)
+    assert bench.runs[-1] == [1700, 1800, 1900, 2000] and theirs == []
+    assert toggle.rate(ours, divider.PERIOD_GRID_MHZ) == 1600
+
+
+def test_scan_with_the_reference_goes_on_until_both_fail(tmp_path):
+    for passes, reference in ((lambda mhz: mhz < 2000, lambda mhz: mhz < 3000),
+                              (lambda mhz: mhz < 3000, lambda mhz: mhz < 2000)):
+        bench = StubBench(passes, reference)
+        with open(tmp_path / "grid.txt", "w") as log:
+            ours, theirs = divider.scan(bench, log)
+        assert bench.runs == [[1000, 1500, 2000, 2500], [3000, 3500, 4000, 4500]]
+        rates = toggle.rate(ours, divider.GRID_MHZ), toggle.rate(theirs, divider.GRID_MHZ)
+        assert sorted(rates) == [1500, 2500]
+
+
+def test_least_period_is_the_last_pass_below_the_first_failure(tmp_path):
+    bench = StubBench(lambda mhz: mhz not in (2900, 3100))
+    bench.folder = str(tmp_path)
+    mhz, points = divider.least_period(bench)
+    assert mhz == 2800 and points[-1].mhz == 3200
+
+
+def test_least_period_of_a_divider_that_fails_at_the_bottom_fails(tmp_path):
+    bench = StubBench(lambda mhz: False)
+    bench.folder = str(tmp_path)
+    with pytest.raises(divider.DividerError, match="fails at 100 MHz"):
+        divider.least_period(bench)
 
 
 def test_bench_without_environment_fails():

@@ -259,6 +259,22 @@ def test_clock_states_its_shortest_pulses(clocked, header, typical):
         assert table.get_array("values").tolist() == [clocked["pulse_ns"]["CLK"][kind]]
 
 
+def test_clock_states_its_min_period(clocked, header, typical):
+    parsed = corners.read_liberty_text(_clocked_text(clocked, header, typical))
+    assert _pin(parsed, "duq_div2q_1", "CLK")["min_period"] == 0.357143
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda period: period.clear(), "no clock period was measured"),
+    (lambda period: period.update(clock="D"), "no clock period was measured"),
+    (lambda period: period.update(min_period_ns=0), "0 ns is not a positive time"),
+    (lambda period: period.pop("min_period_ns"), "None ns is not a positive time")])
+def test_clock_without_a_period_fails(clocked, header, typical, change, words):
+    change(clocked["period"])
+    with pytest.raises(liberty.LibertyError, match=words):
+        _clocked_text(clocked, header, typical)
+
+
 def test_opensta_reads_the_clocked_library_without_a_warning(tmp_path, clocked, result, header,
                                                              typical):
     sta = shutil.which("sta")

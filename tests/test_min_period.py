@@ -79,6 +79,7 @@ def divider_period(tmp_path, corner_name, period_ns):
     ("ss", 0.5, "VIOLATED"),      # 2000 MHz, where the extracted cell skips edges at ss
     ("tt", 0.3333, "VIOLATED"),   # 3000 MHz, above the cell's rate at tt
     ("tt", 0.5, "MET"),           # 2000 MHz, where it divides at tt
+    ("ss", 0.6667, "MET"),        # 1500 MHz, where the div2q_fmax bench has it divide at ss
 ])
 def test_timer_flags_a_clock_at_which_the_divider_fails(tmp_path, corner_name, period_ns,
                                                         status):

@@ -55,8 +55,8 @@ Debian packages, runs `make test` and prints signoff/pending.
 ## Tools
 
 The flow needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, KLayout 0.30 with its Python
-module, xschem 3.4, ngspice 45, Magic 8.3 and Netgen, and Python 3.11 with pytest, numpy and
-liberty-parser. liberty-parser (from PyPI, the parser of the librecell characteriser lctime)
+module, xschem 3.4, ngspice 45, Magic 8.3, Netgen and OpenSTA (`sta`, which the unit tests run on
+our Liberty), and Python 3.11 with pytest, numpy and liberty-parser. liberty-parser (from PyPI, the parser of the librecell characteriser lctime)
 reads the kit's Liberty and writes ours, so the project has no Liberty parser of its own.
 
 Sign-off is the `signoff` command, which must be installed on the machine. It is configured by

@@ -557,8 +557,11 @@ div2q_fmax benches. None divides at 2000 MHz at ss.
 | the same with a second clocked inverter column beside each (22.08 um wide) | 2.22 / 1.14 / 3.55 | skips clock edges | 3000 / 1500 |
 | drawn sizes, with each band's clock trunk between the two node trunks of its latch | 1.56 / 1.62 / 7.79 | skips clock edges | 2500 / 1500 |
 
-The Liberty agrees: its shortest CLK pulse at ss is 231 ps high and 235 ps low at the fastest
-slew, against the 250 ps half period of a 2000 MHz clock with 50 ps edges.
+The Liberty states the limit as the min_period of CLK (Characterisation, Clocked cells), which
+OpenSTA checks, so a 2000 MHz clock at ss is flagged. The shortest single CLK pulses at ss (231
+ps high and 235 ps low at the fastest slew) fit in the 250 ps half period of that clock, because
+a lone pulse has a nanosecond to settle, where continuous clocking gives the latch no time past
+the next edge.
 
 At ss a latch node crosses mid-swing about 165 ps after ck, with the drawn clock inverters or
 with stronger ones, and reaches its rail only after about 300 ps, longer than the 250 ps for
