@@ -91,7 +91,7 @@ The next states name the outputs that show the other flip-flop's state. OpenSTA 
 `next_state : "!IQB"` in the first ff group as an unknown port (Warning 1130), because the
 state variable IQB only exists once the second group has been read, and signoff's liberty check
 allows no warning. Each output has a rising_edge or falling_edge arc from CLK, and CLK has a
-min_pulse_width arc, as the kit's flip-flops have.
+min_pulse_width arc, as the kit's flip-flops have, and a min_period.
 
 duqshift/library.py holds the two flip-flops with the nets that store them in the netlist
 (iqa, iqa_n, iqb, iqb_n), and follows them from power-up, with every state at 0 and CLK low,
@@ -120,6 +120,26 @@ most four times while a pulse fails there) and halves the interval nine times. T
 is the upper end, which works, and is at most (ramp + 0.5 ns) / 512 above the boundary, 1.0 ps
 at the fastest slew. Each kind of pulse takes the widest of its two starting states, and
 rise_constraint is the high pulse and fall_constraint the low one.
+
+The min_period of CLK is the shortest period at which the cell keeps dividing under a continuous
+clock. This is the limit that a timer applies to the divider. OpenSTA checks min_period on any
+clock pin, but it drops a min_pulse_width arc on a clock pin that has no setup or hold check, and
+the divider's CLK has none. The pulse widths would not give the limit anyway, because a lone
+pulse has a nanosecond to settle, while a running ring must write a latch and pass its state to
+the other latch within each half period. The characteriser runs the circuit of the div2q_fmax
+bench without its kit flip-flop (duqshift/divider.py): CLK edges of the specification's ramp_ps
+(50 ps from rail to rail), unit_load_ff (10 fF) on every output, the power-up state, 8 cycles
+let pass and 8 judged. It steps up a 100 MHz grid from 100 MHz and stops at the first point that
+fails. min_period is the period of the last point that passed, so every grid point below it
+passed too. The figure holds for CLK edges up to that ramp, and a slower clock edge needs its
+own margin.
+
+| Corner | Highest CLK that divides | min_period | First point that fails |
+|---|---|---|---|
+| tt | 2800 MHz | 0.357143 ns | 2900 MHz, Q0 stops switching |
+| ss | 1700 MHz | 0.588235 ns | 1800 MHz, Q0 stops switching |
+
+These are the figures of the Liberty files built by `make lib` at commit 64cd382.
 
 ### Checks on the method
 
@@ -153,6 +173,17 @@ On the drawn cell, the Liberty of commit c9ffff8 states 137.9 ps (high) and 143.
 tt and 231.3 and 235.4 ps at ss, at the fastest slew (18.6 ps). In the CI run of that commit
 signoff's arcs check found the cell working at 145.6 and 150.8 ps and disturbed at 96.6 and
 100.2 ps at tt, and working at 243.6 and 247.7 ps and disturbed at 161.9 and 164.8 ps at ss.
+
+tests/test_min_period.py reads the kit's Liberty and the shipped one of each corner into
+OpenSTA and times one duq_div2q_1 with its CLK on a port. The clocks that it expects flagged or
+passed come from two benches. The quad bench, a deck and a measurement of its own, divides at
+2000 MHz at tt and skips edges at 2000 MHz at ss. The div2q_fmax bench, which shares its deck and
+its judgement with the period search but runs on signoff's header and its 500 MHz grid, fails at
+3000 MHz at tt and divides at 1500 MHz at ss. So min_period must lie between 0.333 and 0.5 ns at
+tt and between 0.5 and 0.667 ns at ss, which catches a factor of two at either corner. The same
+test finds the check violated 1% under the stated period and met 1% over it. The behavioural
+divider with 200 ps latches divides up to 7300 MHz and fails at 7400 MHz, and tests/test_clocked.py
+holds that the search stops in the run of that first failure and states the last pass.
 
 ## duq_lsup_1 beside sg13g2_buf_1
 

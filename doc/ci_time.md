@@ -59,6 +59,11 @@ folders (signoff ran two runs at a time):
 | quad, mismatch row | 30 samples at tt | 12.4 s on average, 373 s in all |
 | div2q_fmax (duq_div2q_1, sg13g2_dfrbp_1) | tt, ss | 35, 19 s |
 
+The characteriser's search for the min_period of duq_div2q_1 (Characterisation, Clocked cells)
+was timed alone on one core with `taskset -c 0` on commit 64cd382: 46 s at tt (32 grid points in
+8 runs) and 35 s at ss (20 points in 5 runs). In `make characterise` it runs in the same pool as
+the cell's other runs, so on 2 cores it adds about half of that to the stage.
+
 The toggle benches of six shifters and three buffers project to about 4.1 minutes on 2 cores.
 This is an estimate. Each of the four up-shifters is counted at 1.2 times duq_lsup_1 (83 s for
 its four runs), because the keepers of duq_lsup_2 and duq_lsup_4 and the ISO devices of
