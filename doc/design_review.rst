@@ -29,8 +29,8 @@ Plan review
      - The quad rows at tt and ss in signoff run. The quad bench (duqshift/quad.py) prints
        pair_a_skew_ps and pair_b_skew_ps, and tests/test_quad.py runs it on a divider of
        single-ended latches (tests/cases/quad_single_ended.spice), which reads 17.6 degrees at
-       tt and must read 6 to 20. The drawn divider reads 1.56 degrees with pair skews of -7.4
-       and -7.0 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
+       tt and must read 6 to 20. The drawn divider reads 1.58 degrees with pair skews of -8.2
+       and -7.7 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
    * - 2
      - A thin NMOS behind a thick cascode gives no more current than the thick NMOS alone, so
        the planned sizing was about ten times optimistic.
@@ -385,3 +385,9 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - high
      - min_period on CLK, from continuous clocking.
      - tests/test_min_period.py.
+   * - 19
+     - Over 30 mismatch samples at tt, 6 overlapped adjacent phases, and the least gap 3 sigma
+       below its mean was -6.15 ps.
+     - medium
+     - NOR25 NMOS widened from 0.37 to 0.44 um.
+     - quad_gap_mismatch in signoff run.
