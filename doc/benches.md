@@ -193,26 +193,32 @@ stand-in with the same clock and output stages reads 5.70 degrees.
 
 ### Results
 
-On the extracted cells (signoff sim of the layout of commit 6327e2a, which the CI run repeats):
+On the extracted cells, with the NOR of 0.44 um NMOS (signoff run of the layout of commit
+4e170df, which the CI run repeats):
 
 | Corner | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) |
 |---|---|---|---|---|---|
-| tt | 1.56 | 1.02 | 7.05 | -7.41 / -6.95 | 0.15 |
+| tt | 1.58 | 1.85 | 15.30 | -8.16 / -7.67 | 7.71 |
 | ss | no figure: the divider skips clock edges at 2000 MHz | | | | |
-| tt, 30 mismatch samples | 1.26 to 4.67, sigma 0.90, 3 sigma about the mean 5.22 | 0.70 to 2.03 | -2.59 to 10.96, mean 3.27, sigma 3.14, 3 sigma below the mean -6.15 | | |
+| tt, 30 mismatch samples | 0.98 to 4.63, sigma 0.91, 3 sigma about the mean 5.18 | 1.54 to 2.75 | 6.70 to 18.88, mean 12.31, sigma 3.06, 3 sigma below the mean 3.14 | | |
 
 | Phase at tt | Position (degrees) | Spacing to the next (degrees) | Width (%) | Gap after it (ps) |
 |---|---|---|---|---|
-| ph0 | 0 | 90.10 | 24.32 | 7.06 |
-| ph1 | 90.10 | 91.56 | 24.60 | 8.29 |
-| ph2 | 181.66 | 88.88 | 23.98 | 7.05 |
-| ph3 | 270.54 | 89.46 | 24.01 | 8.41 |
+| ph0 | 0 | 90.07 | 23.49 | 15.30 |
+| ph1 | 90.07 | 91.58 | 23.78 | 16.60 |
+| ph2 | 181.66 | 88.86 | 23.15 | 15.34 |
+| ph3 | 270.52 | 89.49 | 23.18 | 16.77 |
+
+With the first drawn NOR (0.37 um NMOS) the same bench gave 1.56 degrees, 1.02 points and 7.05
+ps at tt, and over mismatch a least gap of -2.59 to 10.96 ps, 3 sigma below the mean at -6.15
+ps. The gap now comes mostly from the NOR's d (Design notes, duq_nor25_1, Against mismatch),
+and the widths give up what the gap takes.
 
 ![the four phases at tt](pictures/quad_tt.svg)
 
-The picture shows the first two judged output periods of the tt run in the CI run of commit
-c9ffff8, drawn by duqshift/plot.py from the run's quad.dat (`python3 -m duqshift.plot quad.dat
---bench quad --mhz 2000 --vout 1.2 --title ... -o doc/pictures/quad_tt.svg`).
+The picture shows the first two judged output periods of the tt run in that signoff run, drawn
+by duqshift/plot.py from the run's quad.dat (`python3 -m duqshift.plot quad.dat --bench quad
+--mhz 2000 --vout 1.2 --title ... -o doc/pictures/quad_tt.svg`).
 
 Before the cells were drawn, the bench ran on stand-in schematic netlists of a first sizing (no
 parasitics), with headers as signoff writes them. Those runs took about 6 s each.
