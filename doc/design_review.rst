@@ -391,3 +391,9 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - medium
      - NOR25 NMOS widened from 0.37 to 0.44 um.
      - quad_gap_mismatch in signoff run.
+   * - 20
+     - From sg13g2_buf_1 the quad phase error at tt is 3.85 degrees, and from sg13g2_buf_2
+       the width error is 2.19 points, as unequal CLK edges move the spacings.
+     - medium
+     - The CLK condition is stated.
+     - plan:cell:div2q_1_clk_drive.

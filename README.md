@@ -17,7 +17,7 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 | duq_lsdn_4 | X = A, stronger drive | VDD, VSS | planned |
 | duq_isolo_1 | isolation, output held low | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
 | duq_isohi_1 | isolation, output held high | VDD, VSS | planned |
-| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt, open at ss, where it divides only up to 1500 MHz |
+| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt with CLK at equal edges and 50% duty, as from sg13g2_buf_8 (from sg13g2_buf_1 quad_phase fails at tt); open at ss, where it divides up to 1700 MHz on a 100 MHz grid (2800 MHz at tt), the min_period of its Liberty |
 | duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; judged in the quad rows with duq_div2q_1 |
 
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and

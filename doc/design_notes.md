@@ -37,8 +37,9 @@ both nodes are low during a transition, which lasts one pull-up time.
 Neither state has a static path. Every thick device is drawn at its rated length or longer
 (NMOS 0.6 um, PMOS 0.5 um, keepers 1.0 um), and the thin devices see only A, ab and abb. The
 full VDDH swing is on n1, n2, n1i, n1d, n2i, n2d and X. At VDDH = 3.6 V the thick gates see 9%
-more than the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5), as the
-kit's own I/O cells do at their fast corner.
+more than the 3.3 V rating of the SG13G2 Process Specification (sections 2.4 and 2.5) in DC, as
+the kit's own I/O cells do at their fast corner, and up to 3.90 V, 18% more, on the edges while
+the cell toggles (Terminal voltages, below).
 
 With VDD off, both pull-downs are off and the nodes are held only by the keepers, so X keeps
 its last level until leakage moves the floating side. The cell needs VDD on.
@@ -456,7 +457,7 @@ duq_div2q_1 divides CLK by two and gives four phases a quarter of their period a
 
 | Port | Direction | Level |
 |---|---|---|
-| CLK | input | VDD |
+| CLK | input, with equal edges and 50% duty at the pin for the quad figures: drive it from sg13g2_buf_8 or stronger, because from sg13g2_buf_1 quad_phase fails at tt (CLK drive, below) | VDD |
 | Q0, Q90, Q180, Q270 | outputs, phases at half the CLK rate | VDD |
 | VDD | supply | 1.2 V |
 | VSS | ground | |
@@ -542,11 +543,36 @@ its partner's did not, so one node of each pair was pulled by a clock edge. Movi
 trunks one track out made the two nodes' surroundings alike and took the error from 4.3 to 1.6
 degrees at tt.
 
+#### CLK drive
+
+The quad bench drives CLK with an ideal source, straight 50 ps edges and exactly 50% duty at
+mid-swing. Unequal rising and falling edges shift the ck and ckb paths differently and move the
+spacings, and every phase's width follows its spacing. We drove CLK of the extracted divider,
+with the NOR of 0.44 um NMOS, from an extracted kit buffer with 5 fF of wire on CLK, the
+buffer's source trimmed so that the CLK pin sees 50.00% duty, and ran the quad bench's circuit
+and measurement at tt:
+
+| CLK from | CLK rise / fall, 20 to 80% (ps) | Phase error (degrees) | Width error (points) | Least gap (ps) |
+|---|---|---|---|---|
+| ideal source (the quad bench) | 30 / 30 | 1.58 | 1.85 | 15.30 |
+| sg13g2_buf_1 | 50.9 / 39.5 | 3.85 | 2.62 | 14.57 |
+| sg13g2_buf_2 | 30.6 / 28.5 | 2.56 | 2.19 | 15.73 |
+| sg13g2_buf_4 | 25.0 / 21.3 | 2.49 | 2.15 | 15.67 |
+| sg13g2_buf_8 | 17.1 / 18.2 | 1.66 | 1.89 | 15.46 |
+| sg13g2_buf_16 | 14.9 / 16.1 | 1.55 | 1.85 | 15.40 |
+
+sg13g2_buf_8 is the weakest kit buffer with which the quad rows hold (3 degrees, 2 points, 0 ps).
+From sg13g2_buf_1 the phase error fails, and from sg13g2_buf_2 and sg13g2_buf_4 the width error
+does, by about 0.2 point.
+
+#### At ss
+
 At ss the extracted divider does not run at 2000 MHz. CLK to ck takes about 175 ps there, a latch
 node switches about 170 ps after its clock edge, and the output inverter takes another 115 ps
 into two NOR inputs, so a latch is not written within the 250 ps that it is open. The
-div2q_fmax bench gives 1500 MHz at ss and 2500 MHz at tt, the same as sg13g2_dfrbp_1 wired as a
-divider. The quad rows at ss stand pending with this figure.
+div2q_fmax bench gives 1500 MHz at ss and 2500 MHz at tt on its 500 MHz grid, the same as
+sg13g2_dfrbp_1 wired as a divider, and the Liberty's search on a 100 MHz grid finds 1700 and
+2800 MHz (Characterisation, Clocked cells). The quad rows at ss stand pending with this figure.
 
 ### Speed at ss
 
