@@ -122,17 +122,16 @@ at the fastest slew. Each kind of pulse takes the widest of its two starting sta
 rise_constraint is the high pulse and fall_constraint the low one.
 
 The min_period of CLK is the shortest period at which the cell keeps dividing under a continuous
-clock. This is the limit that a timer applies to the divider. OpenSTA checks min_period on any
-clock pin, but it drops a min_pulse_width arc on a clock pin that has no setup or hold check, and
-the divider's CLK has none. The pulse widths would not give the limit anyway, because a lone
+clock. This is the limit that a timer applies to the divider. OpenSTA checks min_period on the
+divider's CLK, and it drops the min_pulse_width arc there, because the pin has no setup or hold
+check. The pulse widths would not give the limit anyway, because a lone
 pulse has a nanosecond to settle, while a running ring must write a latch and pass its state to
 the other latch within each half period. The characteriser runs the circuit of the div2q_fmax
 bench without its kit flip-flop (duqshift/divider.py): CLK edges of the specification's ramp_ps
 (50 ps from rail to rail), unit_load_ff (10 fF) on every output, the power-up state, 8 cycles
 let pass and 8 judged. It steps up a 100 MHz grid from 100 MHz and stops at the first point that
 fails. min_period is the period of the last point that passed, so every grid point below it
-passed too. The figure holds for CLK edges up to that ramp, and a slower clock edge needs its
-own margin.
+passed too. The figure was measured with that ramp only.
 
 | Corner | Highest CLK that divides | min_period | First point that fails |
 |---|---|---|---|
