@@ -534,8 +534,8 @@ layout, and each changed only what its first column says.
 | clock trunks moved off the tracks next to the latch nodes (drawn) | 1.56 / 1.02 / 7.05 | -7.4 / -7.0 | skips clock edges | 5.22 |
 | the same, with the drawn NOR (0.44 um NMOS) | 1.58 / 1.85 / 15.30 | -8.2 / -7.7 | skips clock edges | 5.18 |
 
-The rows above the last ran with the first drawn NOR (0.37 um NMOS), whose lighter load on the
-outputs gave smaller pair skews.
+The rows above the last ran with the first drawn NOR (0.37 um NMOS), with which the pair skews
+were smaller.
 
 The phase error after extraction came from coupling, not from the order of the columns. Each
 latch node's Metal3 trunk lay next to one clock trunk (iqa_n next to ckb, iqb_n next to ck) and
@@ -776,8 +776,8 @@ device widths scaled (drain areas and wiring unchanged), with signoff's mismatch
 | 0.435 / 1.15 | extracted | 1.58 / 1.80 / 14.77 | 11.24, 3.08, 2.00 | 5.26 |
 | 0.44 / 1.15, drawn | extracted | 1.58 / 1.85 / 15.30 | 12.31, 3.06, 3.15 | 5.18 |
 
-Larger NORs lower the sigma by about 0.4 ps at twice the width and not at four times, where
-they load the divider's outputs more. Larger output inverters lower it by about 0.5 ps, but they
+Larger NORs lower the sigma by about 0.4 ps at twice the width and not at four times the
+width. Larger output inverters lower it by about 0.5 ps, but they
 mean a new divider layout. What moves the figure is the
 nominal gap, which follows d, and d follows the ratio of NMOS to PMOS. Every picosecond of gap
 is taken from the widths, so the width error grows by about 0.1 point a picosecond and the
