@@ -384,7 +384,7 @@ Found during the work on duq_div2q_1 and duq_nor25_1
        2000 MHz CLK at ss, where the divider skips edges, timed clean.
      - high
      - min_period on CLK, from continuous clocking.
-     - tests/test_min_period.py.
+     - tests/test_min_period.py in make test.
    * - 19
      - Over 30 mismatch samples at tt, 6 overlapped adjacent phases, and the least gap 3 sigma
        below its mean was -6.15 ps.
@@ -393,7 +393,7 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - quad_gap_mismatch in signoff run.
    * - 20
      - From sg13g2_buf_1 the quad phase error at tt is 3.85 degrees, and from sg13g2_buf_2
-       the width error is 2.19 points, as unequal CLK edges move the spacings.
+       the width error is 2.19 points.
      - medium
      - The CLK condition is stated.
-     - plan:cell:div2q_1_clk_drive.
+     - The kit-buffer runs in Design notes, duq_div2q_1, CLK drive.

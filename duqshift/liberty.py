@@ -190,10 +190,9 @@ def cell_group(cell, result, area, corner):
                 Attribute("rise_capacitance_range", [_number(v) for v in entry["rise_range"]]),
                 Attribute("fall_capacitance", _number(fall)),
                 Attribute("fall_capacitance_range", [_number(v) for v in entry["fall_range"]])]
-        if name in clocks:
-            pin.append(Attribute("min_period", _number(min_period(result, cell, name))))
         subgroups = []
         if name in clocks:
+            pin.append(Attribute("min_period", _number(min_period(result, cell, name))))
             widths = result.get("pulse_ns", {}).get(name)
             if widths is None:
                 raise LibertyError(f"{cell.name}/{name}: no pulse width was measured")
