@@ -24,7 +24,7 @@ TEMPLATE := template/duq_template.json
 LAYOUT_HELPERS := duqshift/draw.py duqshift/place.py duqshift/route.py duqshift/frame.py
 
 .PHONY: all views cdl gds lef template extract characterise lib verilog schematics update test \
-	unit wells hvgate signoff abut-flipped clean
+	unit wells hvgate signoff abut-flipped clk-drive clean
 
 all: views lib verilog
 
@@ -132,6 +132,12 @@ abut-flipped: gds $(FLIPPED)
 
 signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml
+
+# the quad bench at tt with CLK from each kit buffer, for the CLK drive table of the design notes
+CLK_DRIVERS := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16
+clk-drive: views
+	@for driver in $(CLK_DRIVERS); do \
+	  $(SIGNOFF) sim signoff/clk_drive.toml quad_$$driver --corner tt || exit 1; done
 
 test: views lib verilog unit wells abut-flipped signoff
 

@@ -56,8 +56,9 @@ Plan review
      - high
      - Chain bench and rows on the whole phase path at VDDH. The toggle bench prints the
        shortest pulse that reaches 90%.
-     - min_pulse_ps of toggle_duq_lsup_1 on the extracted netlist, and the 25% pulse cases of
-       the design notes (duq_lsup_1, Sizing runs). The chain rows wait for the block.
+     - min_pulse_ps of toggle_duq_lsup_1 on the extracted netlist, the 25% pulse cases of the
+       design notes (duq_lsup_1, Sizing runs), and the chain bench on the extracted cells in
+       signoff run, whose misses stand on the pending list.
    * - 5
      - The down-shifter's thick inverter on VDD has unequal edges (123 to 327 ps of skew).
      - high
@@ -148,10 +149,9 @@ Cases from the second review
      - high
      - The chain bench also runs at VDDH = 3.6 V at each corner's chain_clk_mhz and prints the
        worse phase, width and gap.
-     - Not built yet. The specification now holds the rows chain_phase_high_vddh,
-       chain_width_high_vddh and chain_gap_high_vddh, which stand on the pending list until
-       the chain bench exists. The 3.6 V runs of duq_lsup_1 in the design notes include a
-       25% pulse.
+     - chain_phase_high_vddh, chain_width_high_vddh and chain_gap_high_vddh, run by the chain
+       bench in signoff run, and the 3.6 V runs of duq_lsup_1 in the design notes, which include
+       a 25% pulse.
    * - 3
      - With VDD off, the monitor (duq_isohi_1, duq_lsup_4) and the ISO echo (duq_lsup_2) are
        not isolated, and plain up-shifters drift to an undefined output.

@@ -1,8 +1,9 @@
 """Quadrature phases of duq_div2q_1 through four duq_nor25_1, as a command bench of signoff."""
 
+import argparse
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 import numpy
 
@@ -24,6 +25,13 @@ JUDGED_PERIODS = 4
 STEPS_PER_PERIOD = 200
 SWING_LOW, SWING_HIGH = toggle.SWING_LOW, toggle.SWING_HIGH
 
+# CLK from a kit buffer: its wire, and the trim of its source to 50% duty at the pin
+WIRE = 5e-15
+TRIM_CLOCKS = 12
+TRIM_JUDGED = 6
+TRIM_RUNS = 4
+TRIM_TOLERANCE = 0.05e-12
+
 
 class QuadError(Exception):
     pass
@@ -39,13 +47,12 @@ def farthest(values, target):
 
 
 @dataclass
-class Quad:
+class Phases:
     position_deg: list
     spacing_deg: list
     width_pct: list
     gap_ps: list
-    nor_d_ps: list
-    skew_ps: dict
+    names: tuple = PHASES
 
     @property
     def phase_error_deg(self):
@@ -59,20 +66,33 @@ class Quad:
     def gap_min_ps(self):
         return min(self.gap_ps)
 
+    def phase_lines(self, k):
+        name = self.names[k]
+        return [f"{name}_position_deg = {self.position_deg[k]:.3f}",
+                f"{name}_spacing_deg = {self.spacing_deg[k]:.3f}",
+                f"{name}_width_pct = {self.width_pct[k]:.3f}",
+                f"{name}_gap_ps = {self.gap_ps[k]:.2f}"]
+
+    def worst_lines(self):
+        return [f"phase_error_deg = {self.phase_error_deg:.3f}",
+                f"width_error_pct = {self.width_error_pct:.3f}",
+                f"gap_min_ps = {self.gap_min_ps:.2f}"]
+
+    def figures(self):
+        return [line for k in range(4) for line in self.phase_lines(k)] + self.worst_lines()
+
+
+@dataclass
+class Quad(Phases):
+    nor_d_ps: list = field(default_factory=list)
+    skew_ps: dict = field(default_factory=dict)
+
     def figures(self):
         lines = []
-        for k, name in enumerate(PHASES):
-            lines += [f"{name}_position_deg = {self.position_deg[k]:.3f}",
-                      f"{name}_spacing_deg = {self.spacing_deg[k]:.3f}",
-                      f"{name}_width_pct = {self.width_pct[k]:.3f}",
-                      f"{name}_gap_ps = {self.gap_ps[k]:.2f}",
-                      f"{name}_nor_d_ps = {self.nor_d_ps[k]:.2f}"]
+        for k, name in enumerate(self.names):
+            lines += self.phase_lines(k) + [f"{name}_nor_d_ps = {self.nor_d_ps[k]:.2f}"]
         lines += [f"pair_{pair}_skew_ps = {self.skew_ps[pair]:.2f}" for pair in PAIRS]
-        lines += [f"nor_d_ps = {min(self.nor_d_ps):.2f}",
-                  f"phase_error_deg = {self.phase_error_deg:.3f}",
-                  f"width_error_pct = {self.width_error_pct:.3f}",
-                  f"gap_min_ps = {self.gap_min_ps:.2f}"]
-        return lines
+        return lines + [f"nor_d_ps = {min(self.nor_d_ps):.2f}"] + self.worst_lines()
 
 
 # waveforms
@@ -91,16 +111,16 @@ def _senses(edges):
     return " ".join("rise" if sense > 0 else "fall" for _, sense in edges) or "none"
 
 
-def _high(times, wave, name, start, end, vdd, where):
+def _high(times, wave, name, start, end, top, where, rail="VDD"):
     peak = toggle.span(times, wave, start, end).max()
-    if peak < SWING_HIGH * vdd:
-        raise QuadError(f"{name} peaks at {100 * peak / vdd:.1f}% of VDD {where}")
+    if peak < SWING_HIGH * top:
+        raise QuadError(f"{name} peaks at {100 * peak / top:.1f}% of {rail} {where}")
 
 
-def _low(times, wave, name, start, end, vdd, where):
+def _low(times, wave, name, start, end, top, where, rail="VDD"):
     bottom = toggle.span(times, wave, start, end).min()
-    if bottom > SWING_LOW * vdd:
-        raise QuadError(f"{name} stays above {100 * bottom / vdd:.1f}% of VDD {where}")
+    if bottom > SWING_LOW * top:
+        raise QuadError(f"{name} stays above {100 * bottom / top:.1f}% of {rail} {where}")
 
 
 def _delay(edges, direction, name, before, period, phase, where):
@@ -112,27 +132,30 @@ def _delay(edges, direction, name, before, period, phase, where):
     return before - cause
 
 
-def measure(times, waves, vdd, period, start, settle=SETTLE_PERIODS, judged=JUDGED_PERIODS):
-    """The figures of the judged periods that follow settle output periods from start."""
-    edges = {name: toggle.crossings(times, waves[name], vdd / 2) for name in OUTPUTS + PHASES}
+def phase_edges(times, waves, names, top, period, start, settle, judged, rail="VDD"):
+    """The rise and fall of each phase in each judged period, at mid-swing, with the next rise
+    of the first phase as a fifth rise; the judged periods follow settle output periods."""
+    edges = {name: toggle.crossings(times, waves[name], top / 2) for name in names}
+    first = names[0]
     begin = start + settle * period
-    anchors = [time for time, sense in edges["ph0"] if sense > 0 and time >= begin]
+    anchors = [time for time, sense in edges[first] if sense > 0 and time >= begin]
     if len(anchors) < judged + 1:
-        raise QuadError(f"ph0 rises {len(anchors)} times after {settle} settling periods, "
-                        f"{judged + 1} are needed")
+        peak = toggle.span(times, waves[first], begin, times[-1]).max()
+        raise QuadError(f"{first} rises {len(anchors)} times after {settle} settling periods, "
+                        f"{judged + 1} are needed; it peaks at {100 * peak / top:.1f}% of "
+                        f"{rail} there")
     anchors = anchors[:judged + 1]
     for n in range(judged):
         step = anchors[n + 1] - anchors[n]
         if abs(step - period) > period / 8:
-            raise QuadError(f"period {n}: ph0 rises again after {1e12 * step:.1f} ps, "
+            raise QuadError(f"period {n}: {first} rises again after {1e12 * step:.1f} ps, "
                             f"not {1e12 * period:.1f} ps")
 
     # each phase once a period, from an eighth of a period before its ideal rise
     rises = numpy.zeros((judged, 5))
     falls = numpy.zeros((judged, 4))
-    nor_d = numpy.zeros((judged, 4))
     for n in range(judged):
-        for k, name in enumerate(PHASES):
+        for k, name in enumerate(names):
             early = anchors[n] + (k / 4 - 1 / 8) * period
             inside = [edge for edge in edges[name] if early <= edge[0] < early + period]
             if [sense for _, sense in inside] != [1, -1]:
@@ -140,17 +163,41 @@ def measure(times, waves, vdd, period, start, settle=SETTLE_PERIODS, judged=JUDG
                                 f"where one rise and then one fall belong")
             rise, fall = inside[0][0], inside[1][0]
             where = f"in period {n}"
-            _high(times, waves[name], name, rise, fall, vdd, where)
-            _low(times, waves[name], name, fall, rise + period, vdd, where)
-            ends, starts = nor_inputs(k)
-            rise_delay = _delay(edges[starts], -1, starts, rise, period, name, where)
-            fall_delay = _delay(edges[ends], 1, ends, fall, period, name, where)
+            _high(times, waves[name], name, rise, fall, top, where, rail)
+            _low(times, waves[name], name, fall, rise + period, top, where, rail)
             rises[n, k], falls[n, k] = rise, fall
-            nor_d[n, k] = rise_delay - fall_delay
         rises[n, 4] = anchors[n + 1]
+    return rises, falls
+
+
+def phase_figures(rises, falls, period, names=PHASES):
+    spacing = 360 * (rises[:, 1:] - rises[:, :4]) / period
+    width = 100 * (falls - rises[:, :4]) / period
+    gap = 1e12 * (rises[:, 1:] - falls)
+    position = 360 * (rises[:, :4] - rises[:, :1]) / period
+    return Phases(position_deg=list(position.mean(axis=0)),
+                  spacing_deg=[farthest(spacing[:, k], 90) for k in range(4)],
+                  width_pct=[farthest(width[:, k], 25) for k in range(4)],
+                  gap_ps=list(gap.min(axis=0)), names=names)
+
+
+def measure(times, waves, vdd, period, start, settle=SETTLE_PERIODS, judged=JUDGED_PERIODS):
+    """The figures of the judged periods that follow settle output periods from start."""
+    rises, falls = phase_edges(times, waves, PHASES, vdd, period, start, settle, judged)
+    edges = {name: toggle.crossings(times, waves[name], vdd / 2) for name in OUTPUTS}
+
+    # the NOR's d: the delay of its rise less that of its fall
+    nor_d = numpy.zeros((judged, 4))
+    for n in range(judged):
+        for k, name in enumerate(PHASES):
+            ends, starts = nor_inputs(k)
+            where = f"in period {n}"
+            rise_delay = _delay(edges[starts], -1, starts, rises[n, k], period, name, where)
+            fall_delay = _delay(edges[ends], 1, ends, falls[n, k], period, name, where)
+            nor_d[n, k] = rise_delay - fall_delay
 
     # the latch outputs, each once a period
-    window = (anchors[0] - period / 8, anchors[judged] - period / 8)
+    window = (rises[0, 0] - period / 8, rises[judged - 1, 4] - period / 8)
     for name in OUTPUTS:
         inside = [edge for edge in edges[name] if window[0] <= edge[0] < window[1]]
         senses = [sense for _, sense in inside]
@@ -178,25 +225,53 @@ def measure(times, waves, vdd, period, start, settle=SETTLE_PERIODS, judged=JUDG
                 values.append(1e12 * (time - nearest))
         skew[pair] = max(values, key=abs)
 
-    spacing = 360 * (rises[:, 1:] - rises[:, :4]) / period
-    width = 100 * (falls - rises[:, :4]) / period
-    gap = 1e12 * (rises[:, 1:] - falls)
-    position = 360 * (rises[:, :4] - rises[:, :1]) / period
-    return Quad(position_deg=list(position.mean(axis=0)),
-                spacing_deg=[farthest(spacing[:, k], 90) for k in range(4)],
-                width_pct=[farthest(width[:, k], 25) for k in range(4)],
-                gap_ps=list(gap.min(axis=0)), nor_d_ps=list(1e12 * nor_d.min(axis=0)),
-                skew_ps=skew)
+    phases = phase_figures(rises, falls, period)
+    return Quad(**vars(phases), nor_d_ps=list(1e12 * nor_d.min(axis=0)), skew_ps=skew)
 
 
-def read_waveforms(path):
+def clock_figures(times, clock, vdd, period, begin, count):
+    """Duty at mid-swing, and 20 to 80% rise and fall times, over count clock periods from the
+    first rise after begin."""
+    mid = toggle.crossings(times, clock, vdd / 2)
+    rises = [time for time, sense in mid if sense > 0 and time >= begin]
+    if len(rises) < count + 1:
+        raise QuadError(f"CLK rises {len(rises)} times after {1e12 * begin:.1f} ps, "
+                        f"{count + 1} are needed")
+    highs, rise_times, fall_times = [], [], []
+    low_edges = toggle.crossings(times, clock, 0.2 * vdd)
+    high_edges = toggle.crossings(times, clock, 0.8 * vdd)
+    for rise, following in zip(rises[:count], rises[1:count + 1]):
+        if abs(following - rise - period) > period / 8:
+            raise QuadError(f"CLK rises at {1e12 * rise:.1f} ps and again after "
+                            f"{1e12 * (following - rise):.1f} ps, not {1e12 * period:.1f} ps")
+        fall = toggle.first(mid, -1, rise)
+        highs.append(fall - rise)
+        rise_times.append(_slew(low_edges, high_edges, 1, rise, period))
+        fall_times.append(_slew(high_edges, low_edges, -1, fall, period))
+    return (100 * numpy.mean(highs) / period, 1e12 * numpy.mean(rise_times),
+            1e12 * numpy.mean(fall_times))
+
+
+def _slew(before_edges, after_edges, sense, mid, period):
+    """The time between the crossings of the two levels that bracket one mid-swing edge."""
+    begin = [time for time, direction in before_edges
+             if direction == sense and mid - period / 4 < time <= mid]
+    end = [time for time, direction in after_edges
+           if direction == sense and mid <= time < mid + period / 4]
+    if not begin or not end:
+        raise QuadError(f"the CLK edge at {1e12 * mid:.1f} ps does not cross 20 and 80% of VDD "
+                        f"within a quarter period")
+    return end[0] - begin[-1]
+
+
+def read_waveforms(path, names=OUTPUTS + PHASES):
     """Time and the named waves from wrdata with one scale and vector names."""
-    columns = ["time"] + [f"v({name})" for name in OUTPUTS + PHASES]
+    columns = ["time"] + [f"v({name})" for name in names]
     try:
         _, data = characterise.read_wrdata(path, columns)
     except characterise.CharacteriseError as error:
         raise QuadError(str(error)) from None
-    return data[:, 0], {name: data[:, index] for index, name in enumerate(OUTPUTS + PHASES, 1)}
+    return data[:, 0], {name: data[:, index] for index, name in enumerate(names, 1)}
 
 
 # the deck
@@ -209,12 +284,14 @@ def instance(name, cell, ports, nets):
     return f"{name} {' '.join(nets[port.upper()] for port in ports)} {cell}"
 
 
-def clock_source(vdd, clock_period, ramp):
-    if clock_period / 2 <= ramp:
+def clock_source(vdd, clock_period, ramp, node="CLK", trim=0.0):
+    """A square wave whose high time at mid-swing is half the period plus trim."""
+    top = clock_period / 2 - ramp + trim
+    if top <= 0 or clock_period - top - 2 * ramp <= 0:
         raise QuadError(f"a {1e12 * clock_period:.1f} ps clock has no flat top with "
                         f"{1e12 * ramp:.1f} ps edges")
-    return (f"vclk CLK 0 pulse(0 {vdd:g} {clock_period / 2:.6g} {ramp:.6g} {ramp:.6g} "
-            f"{clock_period / 2 - ramp:.6g} {clock_period:.6g})")
+    return (f"vclk {node} 0 pulse(0 {vdd:g} {clock_period / 2:.6g} {ramp:.6g} {ramp:.6g} "
+            f"{top:.6g} {clock_period:.6g})")
 
 
 def start_state(vdd, instance_name="xdut"):
@@ -231,6 +308,11 @@ class Bench:
     clock_mhz: float
     ramp: float
     load: float
+    # a kit buffer between the source and CLK, with WIRE on CLK
+    driver: str = None
+    trim: float = 0.0
+
+    name = "quad"
 
     @property
     def period(self):
@@ -241,40 +323,119 @@ class Bench:
         """The first rise of CLK."""
         return self.period / 4
 
-    def deck(self):
-        divider = characterise.subckt_ports(self.netlist, DIVIDER)
+    @property
+    def step(self):
+        return self.period / STEPS_PER_PERIOD
+
+    def clock_lines(self):
+        if self.driver is None:
+            return [clock_source(self.vdd, self.period / 2, self.ramp)]
+        ports = characterise.subckt_ports(self.netlist, self.driver)
+        return [clock_source(self.vdd, self.period / 2, self.ramp, "CLKIN", self.trim),
+                instance("xclk", self.driver, ports,
+                         {"A": "CLKIN", "X": "CLK", "VDD": "VDD", "VSS": "VSS"}),
+                f"cwire CLK 0 {WIRE:g}"]
+
+    def divider_lines(self):
+        ports = characterise.subckt_ports(self.netlist, DIVIDER)
+        return [instance("xdut", DIVIDER, ports,
+                         {"CLK": "CLK", "Q0": "Q0", "Q90": "Q90", "Q180": "Q180",
+                          "Q270": "Q270", "VDD": "VDD", "VSS": "VSS"})]
+
+    def stage_lines(self):
         nor = characterise.subckt_ports(self.netlist, NOR)
-        lines = [f"* quad: {DIVIDER} and four {NOR} at {self.clock_mhz:g} MHz",
-                 f".include {self.header}", f".include {self.netlist}",
-                 f"vvdd VDD 0 {self.vdd:g}", "vvss VSS 0 0",
-                 clock_source(self.vdd, self.period / 2, self.ramp),
-                 instance("xdut", DIVIDER, divider,
-                          {"CLK": "CLK", "Q0": "Q0", "Q90": "Q90", "Q180": "Q180",
-                           "Q270": "Q270", "VDD": "VDD", "VSS": "VSS"})]
+        lines = []
         for k, phase in enumerate(PHASES):
             ends, starts = nor_inputs(k)
             lines += [instance(f"xnor{k}", NOR, nor,
                                {"A": ends.upper(), "B": starts.upper(), "Y": phase.upper(),
-                                "VDD": "VDD", "VSS": "VSS"}),
-                      f"cload{k} {phase.upper()} 0 {self.load:g}"]
-        step = self.period / STEPS_PER_PERIOD
+                                "VDD": "VDD", "VSS": "VSS"})]
+            lines += self.phase_load(k, phase.upper())
+        return lines
+
+    def phase_load(self, k, net):
+        return [f"cload{k} {net} 0 {self.load:g}"]
+
+    def supply_lines(self):
+        return [f"vvdd VDD 0 {self.vdd:g}", "vvss VSS 0 0"]
+
+    @property
+    def probes(self):
+        return OUTPUTS + PHASES + (("clk",) if self.driver else ())
+
+    def title(self):
+        return f"* {self.name}: {DIVIDER} and four {NOR} at {self.clock_mhz:g} MHz"
+
+    def deck(self):
+        lines = [self.title(), f".include {self.header}", f".include {self.netlist}"]
+        lines += self.supply_lines() + self.clock_lines() + self.divider_lines()
+        lines += self.stage_lines()
+        step = self.step
         stop = self.start + (SETTLE_PERIODS + JUDGED_PERIODS + 2) * self.period
         lines += [start_state(self.vdd), ".control", "set num_threads=1", "set wr_singlescale",
                   "set wr_vecnames", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                  "wrdata quad.dat " + " ".join(f"v({name})" for name in OUTPUTS + PHASES),
+                  f"wrdata {self.name}.dat " + " ".join(f"v({name})" for name in self.probes),
                   "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
+    def trim_deck(self):
+        """The driver and the divider alone, whose CLK pin sees the whole load of CLK."""
+        # the time step of the full run, so that both see the same edges
+        step = self.step
+        stop = self.start + (TRIM_CLOCKS + 1) * self.period / 2
+        lines = [f"* {self.name}: {self.driver} into CLK of {DIVIDER}, trim "
+                 f"{1e12 * self.trim:.3f} ps", f".include {self.header}",
+                 f".include {self.netlist}"]
+        lines += self.supply_lines() + self.clock_lines() + self.divider_lines()
+        lines += [start_state(self.vdd), ".control", "set num_threads=1", "set wr_singlescale",
+                  "set wr_vecnames", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+                  "wrdata trim.dat v(clk)", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def clock_duty(self, times, clock, judged):
+        clock_period = self.period / 2
+        begin = self.start + (TRIM_CLOCKS - judged - 1) * clock_period
+        return clock_figures(times, clock, self.vdd, clock_period, begin, judged)
+
+    def trim_source(self):
+        """Move the source's high time until CLK is high for half the period at mid-swing."""
+        clock_period = self.period / 2
+        for _ in range(TRIM_RUNS):
+            characterise.run_ngspice(self.trim_deck(), self.folder, "trim")
+            times, waves = read_waveforms(os.path.join(self.folder, "trim.dat"), ("clk",))
+            duty, _, _ = self.clock_duty(times, waves["clk"], TRIM_JUDGED)
+            error = (duty / 100 - 0.5) * clock_period
+            if abs(error) <= TRIM_TOLERANCE:
+                return self.trim
+            self.trim -= error
+        raise QuadError(f"CLK from {self.driver} is still {1e12 * error:+.3f} ps off half the "
+                        f"period after {TRIM_RUNS} runs")
+
+    def measure(self, times, waves):
+        return measure(times, waves, self.vdd, self.period, self.start, SETTLE_PERIODS,
+                       JUDGED_PERIODS)
+
     def run(self):
-        characterise.run_ngspice(self.deck(), self.folder, "quad")
-        check_start(os.path.join(self.folder, "quad.log"))
-        path = os.path.join(self.folder, "quad.dat")
-        times, waves = read_waveforms(path)
+        """The phase figures, and those of CLK where a driver gives it."""
+        if self.driver is not None:
+            self.trim_source()
+        characterise.run_ngspice(self.deck(), self.folder, self.name)
+        check_start(os.path.join(self.folder, f"{self.name}.log"))
+        path = os.path.join(self.folder, f"{self.name}.dat")
+        times, waves = read_waveforms(path, self.probes)
         try:
-            return measure(times, waves, self.vdd, self.period, self.start, SETTLE_PERIODS,
-                           JUDGED_PERIODS)
+            result = self.measure(times, waves)
+            clock = self.clock_lines_of_run(times, waves) if self.driver else []
         except QuadError as error:
             raise QuadError(f"{path}: {error}") from None
+        return result, clock
+
+    def clock_lines_of_run(self, times, waves):
+        begin = self.start + SETTLE_PERIODS * self.period
+        duty, rise, fall = clock_figures(times, waves["clk"], self.vdd, self.period / 2, begin,
+                                         2 * JUDGED_PERIODS)
+        return [f"clk_duty_pct = {duty:.3f}", f"clk_rise_ps = {rise:.2f}",
+                f"clk_fall_ps = {fall:.2f}", f"clk_trim_ps = {1e12 * self.trim:.3f}"]
 
 
 def check_start(log):
@@ -286,7 +447,14 @@ def check_start(log):
                                 f"{', '.join(START)} must keep their names in {DIVIDER}")
 
 
-def main():
+def arguments(argv):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--driver", help="kit buffer that drives CLK through 5 fF")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
     try:
         bench = Bench(os.path.abspath(toggle.environment("SIGNOFF_HEADER")),
                       os.path.abspath(toggle.environment("SIGNOFF_NETLIST")),
@@ -294,11 +462,12 @@ def main():
                       float(toggle.environment("SIGNOFF_VDD")),
                       float(toggle.environment("SIGNOFF_QUAD_CLK_MHZ")),
                       1e-12 * float(toggle.environment("SIGNOFF_RAMP_PS")),
-                      1e-15 * float(toggle.environment("SIGNOFF_UNIT_LOAD_FF")))
-        quad = bench.run()
+                      1e-15 * float(toggle.environment("SIGNOFF_UNIT_LOAD_FF")),
+                      driver=options.driver)
+        phases, clock = bench.run()
     except (QuadError, toggle.ToggleError, characterise.CharacteriseError, ValueError) as error:
         sys.exit(f"quad: {error}")
-    print("\n".join(quad.figures()))
+    print("\n".join(phases.figures() + clock))
 
 
 if __name__ == "__main__":

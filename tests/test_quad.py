@@ -417,3 +417,104 @@ def test_single_ended_latches_report_about_ten_degrees(tmp_path):
     assert 6 <= figures["phase_error_deg"] <= 20
     # the pair skew is the complement's inverter
     assert min(abs(figures["pair_a_skew_ps"]), abs(figures["pair_b_skew_ps"])) >= 25
+
+
+# CLK from a kit buffer
+
+def trapezoid(times, period, high, rise, fall, begin):
+    """A clock of linear edges, high for the given time at mid-swing, from begin."""
+    points = [(0.0, 0.0)]
+    edge = begin
+    while edge < times[-1]:
+        points += [(edge - rise / 2, 0.0), (edge + rise / 2, VDD),
+                   (edge + high - fall / 2, VDD), (edge + high + fall / 2, 0.0)]
+        edge += period
+    return numpy.interp(times, *zip(*points))
+
+
+def test_clock_figures_worked_by_hand():
+    # 500 ps period, 260 ps high at mid-swing: 52% duty; a 40 ps linear rise spends 24 ps
+    # between 20 and 80%, a 60 ps fall 36 ps
+    times = numpy.linspace(0, 6e-9, 60001)
+    clock = trapezoid(times, 500e-12, 260e-12, 40e-12, 60e-12, 250e-12)
+    duty, rise, fall = quad.clock_figures(times, clock, VDD, 500e-12, 1e-9, 8)
+    assert duty == pytest.approx(52, abs=0.01)
+    assert rise == pytest.approx(24, abs=0.05)
+    assert fall == pytest.approx(36, abs=0.05)
+
+
+def test_clock_with_too_few_rises_fails():
+    times = numpy.linspace(0, 3e-9, 30001)
+    clock = trapezoid(times, 500e-12, 250e-12, 40e-12, 40e-12, 250e-12)
+    with pytest.raises(quad.QuadError, match="CLK rises 4 times after 1000.0 ps, 9"):
+        quad.clock_figures(times, clock, VDD, 500e-12, 1e-9, 8)
+
+
+def test_clock_that_stays_high_fails():
+    times = numpy.linspace(0, 6e-9, 60001)
+    clock = trapezoid(times, 500e-12, 250e-12, 40e-12, 40e-12, 250e-12)
+    clock = numpy.where((times > 2.3e-9) & (times < 2.8e-9), VDD, clock)
+    with pytest.raises(quad.QuadError, match="CLK rises at 2250.0 ps and again after 1000.0 ps, "
+                                             "not 500.0 ps"):
+        quad.clock_figures(times, clock, VDD, 500e-12, 1e-9, 8)
+
+
+def driven(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt duq_div2q_1 CLK Q0 Q90 Q180 Q270 VDD VSS\n.ends\n"
+                       ".subckt duq_nor25_1 A B Y VDD VSS\n.ends\n"
+                       ".subckt sg13g2_buf_2 X A VDD VSS\n.ends\n")
+    return quad.Bench("h.spice", str(netlist), str(tmp_path), VDD, 2000, 50e-12, 10e-15,
+                      driver="sg13g2_buf_2")
+
+
+def test_driven_deck(tmp_path):
+    bench = driven(tmp_path)
+    bench.trim = -5e-12
+    deck = bench.deck()
+    # 250 ps high at mid-swing less the trim: a flat top of 250 - 50 - 5 ps
+    assert "vclk CLKIN 0 pulse(0 1.2 2.5e-10 5e-11 5e-11 1.95e-10 5e-10)" in deck
+    assert "xclk CLK CLKIN VDD VSS sg13g2_buf_2" in deck
+    assert "cwire CLK 0 5e-15" in deck
+    assert "wrdata quad.dat v(q0) v(q90) v(q180) v(q270) v(ph0) v(ph1) v(ph2) v(ph3) v(clk)" \
+        in deck
+    trim = bench.trim_deck()
+    assert "xclk CLK CLKIN VDD VSS sg13g2_buf_2" in trim and "xdut CLK" in trim
+    assert "duq_nor25_1" not in trim.split(".include h.spice")[1].split("\n", 2)[2]
+    assert "wrdata trim.dat v(clk)" in trim
+
+
+def fake_driver(bench, offset, follows=True):
+    """A run_ngspice whose buffer holds CLK high offset longer than its source, or ignores
+    the trim when follows is false."""
+    def run(deck, folder, name):
+        assert name == "trim"
+        clock_period = bench.period / 2
+        high = clock_period / 2 + offset + (bench.trim if follows else 0.0)
+        times = numpy.arange(0, bench.start + (quad.TRIM_CLOCKS + 1) * clock_period, 1e-12)
+        clock = trapezoid(times, clock_period, high, 30e-12, 30e-12, bench.start)
+        runs.append(bench.trim)
+        with open(os.path.join(folder, "trim.dat"), "w") as handle:
+            handle.write(" time v(clk)\n")
+            for time, value in zip(times, clock):
+                handle.write(f" {time:.6e} {value:.6e}\n")
+    runs = []
+    return run, runs
+
+
+@pytest.mark.parametrize("offset", [7e-12, -4e-12])
+def test_trim_takes_out_the_buffer_skew(tmp_path, monkeypatch, offset):
+    bench = driven(tmp_path)
+    run, runs = fake_driver(bench, offset)
+    monkeypatch.setattr(quad.characterise, "run_ngspice", run)
+    assert bench.trim_source() == pytest.approx(-offset, abs=quad.TRIM_TOLERANCE)
+    assert len(runs) == 2 and runs[0] == 0
+
+
+def test_trim_that_does_not_settle_fails(tmp_path, monkeypatch):
+    bench = driven(tmp_path)
+    run, runs = fake_driver(bench, 7e-12, follows=False)
+    monkeypatch.setattr(quad.characterise, "run_ngspice", run)
+    with pytest.raises(quad.QuadError, match=r"still \+7.000 ps off half the period after 4"):
+        bench.trim_source()
+    assert len(runs) == quad.TRIM_RUNS

@@ -45,8 +45,9 @@ itself places a double-height cell only upright and mirrored.
 kit's DRC deck does not apply inside a cell whose devices join both supplies. `make hvgate` runs
 the own check that every gate on a net that can reach 3.3 V is thick and every thick device
 there has its rated length. signoff runs it, the toggle benches (duqshift/toggle.py), the soa
-bench (duqshift/soa.py), the quad bench (duqshift/quad.py) and the divider rate bench
-(duqshift/divider.py) as benches of the specification.
+bench (duqshift/soa.py), the quad bench (duqshift/quad.py), the chain bench
+(duqshift/chain.py) and the divider rate bench (duqshift/divider.py) as benches of the
+specification.
 `make schematics` prints the schematic of each cell with xschem to build/doc/CELL.svg, from which
 the schematics in doc/pictures/ are copied.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few

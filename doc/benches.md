@@ -235,6 +235,68 @@ There, at tt, latch B's outputs fell 15.8 ps later after the fall of CLK than la
 rise, so the spacings alternated between 95.7 and 84.3 degrees, and the NOR's fall delay was 30
 ps longer than its rise delay, so d was negative and the phases overlapped.
 
+## Phase path at VDDH (chain)
+
+The chain bench wires the built cells as the block's phase path. A kit buffer, named on the
+command line (sg13g2_buf_2 in signoff/duqshift.toml), drives CLK through 5 fF of wire.
+duq_div2q_1 and the four duq_nor25_1 are wired as in the quad bench, and each phase goes through
+duq_isolo_1, with ISO tied low, into duq_lsup_1, whose X is loaded with unit_load_ff (10 fF). The
+phases themselves carry only the isolation cell's input. VDDH is the corner's vddh, or 3.6 V for
+the _high_vddh rows, and CLK runs at chain_clk_mhz: 1000 MHz at tt and 400 MHz at ss, so T is
+2 ns and 5 ns, and 2000 MHz for the goal rows.
+
+The buffer's rise and fall delays differ, so a source of 50% duty gives CLK a duty error of a
+few picoseconds, and the quad bench's table of CLK drives (Design notes, duq_div2q_1, CLK drive)
+shows how much that moves the phases. The bench therefore trims its source first. It simulates
+the source, buffer, wire and divider alone for 12 clock periods, measures how long CLK is high at
+VDD/2 over the last 6, and moves the source's high time by the error, until CLK is high for half
+the period within 0.05 ps. It stops with an error after 4 runs. The trim run uses the full run's
+time step, because at a coarser step the full run saw 0.015 points of duty error left over.
+
+Each X is then judged as the quad bench judges the phases, with every time a crossing of VDDH/2
+and the swing against 90% and 10% of VDDH. 4 output periods are let pass and the next 4 are
+judged.
+
+| Figure | Definition |
+|---|---|
+| xK_position_deg, xK_spacing_deg, xK_width_pct, xK_gap_ps | as phK of the quad bench, for X of the up-shifter on phase K |
+| phase_error_deg, width_error_pct, gap_min_ps | as in the quad bench, over the four X |
+| clk_duty_pct | high time of CLK at VDD/2 over 8 clock periods of the judged window, in percent, mean |
+| clk_rise_ps, clk_fall_ps | 20 to 80% times of CLK over the same periods, mean |
+| clk_trim_ps | what the trim added to the source's high time |
+
+The largest time step is 5 ps at every clock rate, the quad bench's step at 2000 MHz. At tt,
+T/200 (10 ps) read the phase error 0.1 degree lower and 2.5 ps read it 0.03 degree higher than 5
+ps. A run takes about 25 s at tt and 60 s at ss on one core.
+
+### Checks of the method
+
+tests/test_chain.py gives edge times of the four X with their spacings, widths and gaps worked
+out by hand, on 200 ps edges that swing to 3.3 V, where a crossing of VDD/2 would lie 64 ps from
+that of VDDH/2. It also holds the worst width in both orders, the three chain limits from just
+inside and just past, an X that swings only to VDD, one that stays low and one that peaks at
+89.9% of VDDH. tests/test_quad.py works the duty and the 20 to 80% times of one clock by hand,
+and runs the trim against a stand-in buffer that holds CLK high 7 ps longer or 4 ps shorter than
+its source (2 runs each), and against one that ignores the trim (an error after 4 runs).
+
+### Results
+
+With the NOR of 0.44 um NMOS, from `signoff sim signoff/duqshift.toml chain` at tt and ss on the
+commit that added the bench:
+
+| Run | Phase error (degrees) | Width error (points) | Least gap (ps) | X widths (%) |
+|---|---|---|---|---|
+| tt | 3.60 | 5.15 | 85.79 | 19.86 to 20.88 |
+| tt, VDDH 3.6 V | 2.99 | 4.65 | 78.97 | 20.35 to 21.28 |
+| ss | 1.01 | 3.56 | 162.44 | 21.45 to 22.03 |
+| ss, VDDH 3.6 V | 1.01 | 3.05 | 129.91 | 21.95 to 22.68 |
+| tt, CLK 2000 MHz | no figure: x0 peaks at 0.2% of VDDH | | | |
+
+Every X is narrower than 25%, because both cells on the path delay a rise more than a fall. In the
+tt deck, run again with ph0, the isolation cell's output and x0 written out, ph0 is 484 ps wide
+at VDD/2, 460 ps after duq_isolo_1 and 401 ps at X. At 2000 MHz the 250 ps phases are shorter
+than the 432 ps shortest pulse of duq_lsup_1 at tt.
+
 ## Divider rate (div2q_fmax)
 
 One deck holds duq_div2q_1 and sg13g2_dfrbp_1 wired as a divider by two (Q_N to D, RESET_B
