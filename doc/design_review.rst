@@ -29,8 +29,8 @@ Plan review
      - The quad rows at tt and ss in signoff run. The quad bench (duqshift/quad.py) prints
        pair_a_skew_ps and pair_b_skew_ps, and tests/test_quad.py runs it on a divider of
        single-ended latches (tests/cases/quad_single_ended.spice), which reads 17.6 degrees at
-       tt and must read 6 to 20. The drawn divider reads 1.58 degrees with pair skews of -8.2
-       and -7.7 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
+       tt and must read 6 to 20. The drawn divider reads 1.56 degrees with pair skews of -7.4
+       and -7.0 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
    * - 2
      - A thin NMOS behind a thick cascode gives no more current than the thick NMOS alone, so
        the planned sizing was about ten times optimistic.
@@ -386,14 +386,20 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - min_period on CLK, from continuous clocking.
      - tests/test_min_period.py in make test.
    * - 19
-     - Over 30 mismatch samples at tt, 6 overlapped adjacent phases, and the least gap 3 sigma
-       below its mean was -6.15 ps.
+     - Over 30 mismatch samples at tt, adjacent phases overlap in 6, and the least gap 3 sigma
+       below its mean is -6.15 ps.
      - medium
-     - NOR25 NMOS widened from 0.37 to 0.44 um.
-     - quad_gap_mismatch in signoff run.
+     - None yet. Wider NOR25 NMOS meet the row but narrow every phase, which the chain width
+       rows cannot spare (Design notes, duq_nor25_1, Against mismatch).
+     - quad_gap_mismatch in signoff run, on the pending list with its figure.
    * - 20
-     - From sg13g2_buf_1 the quad phase error at tt is 3.85 degrees, and from sg13g2_buf_2
-       the width error is 2.19 points.
+     - From sg13g2_buf_1 the quad phase error at tt is 3.83 degrees.
      - medium
-     - The CLK condition is stated.
-     - The kit-buffer runs in Design notes, duq_div2q_1, CLK drive.
+     - The CLK condition is stated: sg13g2_buf_2 or stronger.
+     - make clk-drive (Design notes, duq_div2q_1, CLK drive).
+   * - 21
+     - A fix for row 19 narrowed the 3.3 V phases by over a tenth, and no committed bench
+       compared them.
+     - medium
+     - The chain bench runs in signoff run, and the NOR is back at 0.37 um.
+     - chain rows in signoff run.

@@ -21,8 +21,8 @@ CELL = "duq_nor25_1"
 # devices as in xschem/duq_nor25_1.sch: PCell, total width, length, fingers; each pair is one
 # PCell of two fingers, named left to right
 DEVICES = {
-    "M2_M1": ("nmos", 0.88, 0.13, 2), "M4_M3": ("pmos", 2.3, 0.13, 2),
-    "M5_M6": ("nmos", 0.88, 0.13, 2), "M8_M7": ("pmos", 2.3, 0.13, 2),
+    "M2_M1": ("nmos", 0.74, 0.13, 2), "M4_M3": ("pmos", 2.3, 0.13, 2),
+    "M5_M6": ("nmos", 0.74, 0.13, 2), "M8_M7": ("pmos", 2.3, 0.13, 2),
 }
 
 # nets of the strips, left to right

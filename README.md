@@ -10,15 +10,15 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 
 | Cell | Function | Supplies | State |
 |---|---|---|---|
-| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; toggle, soa and hvgate rows met, goals open |
+| duq_lsup_1 | X = A, 1.2 V to 3.3 V | VDD, VDDH, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; toggle, soa and hvgate rows met, goals open; on the phase path with the other cells, chain_phase and chain_width open |
 | duq_lsup_2, duq_lsup_4 | X = A, stronger drives | VDD, VDDH, VSS | planned |
 | duq_lsupiso_1 | X = A & !ISO, held low with VDD off | VDD, VDDH, VSS | planned |
 | duq_lsdn_1 | X = A, 3.3 V to 1.2 V | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; toggle and hvgate rows met, its thin-oxide soa row open |
 | duq_lsdn_4 | X = A, stronger drive | VDD, VSS | planned |
 | duq_isolo_1 | isolation, output held low | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
 | duq_isohi_1 | isolation, output held high | VDD, VSS | planned |
-| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt with CLK at equal edges and 50% duty, as from sg13g2_buf_8 (from sg13g2_buf_1 quad_phase fails at tt); open at ss, where it divides up to 1700 MHz on a 100 MHz grid (2800 MHz at tt), the min_period of its Liberty |
-| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; judged in the quad rows with duq_div2q_1 |
+| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt with CLK at equal edges and 50% duty, as from sg13g2_buf_2 or stronger (from sg13g2_buf_1 quad_phase fails at tt); quad_phase_mismatch open; open at ss, where it divides up to 1700 MHz on a 100 MHz grid (2800 MHz at tt), the min_period of its Liberty |
+| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; judged in the quad rows with duq_div2q_1, where adjacent phases overlap over mismatch (quad_gap_mismatch open) |
 
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
 the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The

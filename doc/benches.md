@@ -193,26 +193,24 @@ stand-in with the same clock and output stages reads 5.70 degrees.
 
 ### Results
 
-On the extracted cells, with the NOR of 0.44 um NMOS (signoff run of the layout of commit
-4e170df, which the CI run repeats):
+On the extracted cells (signoff run at the commit that set duq_nor25_1 back to 0.37 um NMOS,
+which the CI run repeats):
 
 | Corner | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) |
 |---|---|---|---|---|---|
-| tt | 1.58 | 1.85 | 15.30 | -8.16 / -7.67 | 7.71 |
+| tt | 1.56 | 1.02 | 7.05 | -7.41 / -6.95 | 0.15 |
 | ss | no figure: the divider skips clock edges at 2000 MHz | | | | |
-| tt, 30 mismatch samples | 0.98 to 4.63, sigma 0.91, 3 sigma about the mean 5.18 | 1.54 to 2.75 | 6.70 to 18.88, mean 12.31, sigma 3.06, 3 sigma below the mean 3.14 | | |
+| tt, 30 mismatch samples | 1.26 to 4.67, sigma 0.90, 3 sigma about the mean 5.22 | 0.70 to 2.03 | -2.59 to 10.96, mean 3.27, sigma 3.14, 3 sigma below the mean -6.15 | | |
 
 | Phase at tt | Position (degrees) | Spacing to the next (degrees) | Width (%) | Gap after it (ps) |
 |---|---|---|---|---|
-| ph0 | 0 | 90.07 | 23.49 | 15.30 |
-| ph1 | 90.07 | 91.58 | 23.78 | 16.60 |
-| ph2 | 181.66 | 88.86 | 23.15 | 15.34 |
-| ph3 | 270.52 | 89.49 | 23.18 | 16.77 |
+| ph0 | 0 | 90.10 | 24.32 | 7.06 |
+| ph1 | 90.10 | 91.56 | 24.60 | 8.29 |
+| ph2 | 181.66 | 88.88 | 23.98 | 7.05 |
+| ph3 | 270.54 | 89.46 | 24.01 | 8.41 |
 
-With the first drawn NOR (0.37 um NMOS) the same bench gave 1.56 degrees, 1.02 points and 7.05
-ps at tt, and over mismatch a least gap of -2.59 to 10.96 ps, 3 sigma below the mean at -6.15
-ps. The gap now comes mostly from the NOR's d (Design notes, duq_nor25_1, Against mismatch),
-and the widths give up what the gap takes.
+6 of the 30 mismatch samples overlap two adjacent phases, so quad_gap_mismatch is not met
+(Design notes, duq_nor25_1, Against mismatch).
 
 ![the four phases at tt](pictures/quad_tt.svg)
 
@@ -281,20 +279,19 @@ its source (2 runs each), and against one that ignores the trim (an error after 
 
 ### Results
 
-With the NOR of 0.44 um NMOS, from `signoff sim signoff/duqshift.toml chain` at tt and ss on the
-commit that added the bench:
+On the extracted cells (the same signoff run as the quad results above):
 
 | Run | Phase error (degrees) | Width error (points) | Least gap (ps) | X widths (%) |
 |---|---|---|---|---|
-| tt | 3.60 | 5.15 | 85.79 | 19.86 to 20.88 |
-| tt, VDDH 3.6 V | 2.99 | 4.65 | 78.97 | 20.35 to 21.28 |
-| ss | 1.01 | 3.56 | 162.44 | 21.45 to 22.03 |
-| ss, VDDH 3.6 V | 1.01 | 3.05 | 129.91 | 21.95 to 22.68 |
+| tt | 3.19 | 4.49 | 74.95 | 20.51 to 21.44 |
+| tt, VDDH 3.6 V | 2.64 | 4.06 | 68.98 | 20.94 to 21.81 |
+| ss | 1.00 | 3.22 | 144.86 | 21.79 to 22.38 |
+| ss, VDDH 3.6 V | 1.00 | 2.63 | 108.01 | 22.37 to 23.12 |
 | tt, CLK 2000 MHz | no figure: x0 peaks at 0.2% of VDDH | | | |
 
 Every X is narrower than 25%, because both cells on the path delay a rise more than a fall. In the
-tt deck, run again with ph0, the isolation cell's output and x0 written out, ph0 is 484 ps wide
-at VDD/2, 460 ps after duq_isolo_1 and 401 ps at X. At 2000 MHz the 250 ps phases are shorter
+tt deck, run again with ph0, the isolation cell's output and x0 written out, ph0 is 491 ps wide
+at VDD/2, 469 ps after duq_isolo_1 and 414 ps at X. At 2000 MHz the 250 ps phases are shorter
 than the 432 ps shortest pulse of duq_lsup_1 at tt.
 
 ## Divider rate (div2q_fmax)

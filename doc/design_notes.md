@@ -457,7 +457,7 @@ duq_div2q_1 divides CLK by two and gives four phases a quarter of their period a
 
 | Port | Direction | Level |
 |---|---|---|
-| CLK | input, with equal edges and 50% duty at the pin for the quad figures: drive it from sg13g2_buf_8 or stronger, because from sg13g2_buf_1 quad_phase fails at tt (CLK drive, below) | VDD |
+| CLK | input, with equal edges and 50% duty at the pin for the quad figures: drive it from sg13g2_buf_2 or stronger, because from sg13g2_buf_1 quad_phase fails at tt (CLK drive, below) | VDD |
 | Q0, Q90, Q180, Q270 | outputs, phases at half the CLK rate | VDD |
 | VDD | supply | 1.2 V |
 | VSS | ground | |
@@ -512,7 +512,7 @@ for one half stack.
 | as drawn first, two half stacks of 0.37 / 0.75 | 0.1 / 0.5 / 3.7 | -4.2 / -5.3 | 0.3 / 0.1 / -1.4 | -0.7 / -3.7 |
 | ckb through three inverters, first ck inverter 0.3 / 0.45 | 1.8 / 1.1 / 2.9 | -8.2 / -4.7 | 0.9 / 0.5 / -2.3 | -7.9 / -0.7 |
 | first ck inverter 0.4 / 0.6 | 0.8 / 1.1 / -0.1 | -10.6 / -1.5 | 1.0 / 0.4 / -6.7 | -11.4 / 4.2 |
-| first ck inverter 0.3 / 0.45, the first drawn NOR (0.37 / 1.15) | 1.8 / 1.5 / 6.8 | -8.7 / -5.2 | 0.6 / 1.2 / 4.3 | -8.4 / -1.6 |
+| first ck inverter 0.3 / 0.45, the drawn NOR (0.37 / 1.15) | 1.8 / 1.5 / 6.8 | -8.7 / -5.2 | 0.6 / 1.2 / 4.3 | -8.4 / -1.6 |
 
 Three things came out of these runs. The NOR's falling delay has to be short enough against its
 rising one, or the phases overlap: its NMOS sets the gap more than the divider does. Clocked
@@ -532,10 +532,6 @@ layout, and each changed only what its first column says.
 | stacks 0.5 / 1.0, outputs 0.74 / 1.5 | 4.04 / 1.88 / 6.67 | -12.8 / -10.8 | skips clock edges | |
 | columns mirror-symmetric about the keepers | 4.29 / 1.79 / 6.20 | -12.9 / -11.6 | skips clock edges | |
 | clock trunks moved off the tracks next to the latch nodes (drawn) | 1.56 / 1.02 / 7.05 | -7.4 / -7.0 | skips clock edges | 5.22 |
-| the same, with the drawn NOR (0.44 um NMOS) | 1.58 / 1.85 / 15.30 | -8.2 / -7.7 | skips clock edges | 5.18 |
-
-The rows above the last ran with the first drawn NOR (0.37 um NMOS), with which the pair skews
-were smaller.
 
 The phase error after extraction came from coupling, not from the order of the columns. Each
 latch node's Metal3 trunk lay next to one clock trunk (iqa_n next to ckb, iqb_n next to ck) and
@@ -547,23 +543,21 @@ degrees at tt.
 
 The quad bench drives CLK with an ideal source, straight 50 ps edges and exactly 50% duty at
 mid-swing. Unequal rising and falling edges shift the ck and ckb paths differently and move the
-spacings, and every phase's width follows its spacing. We drove CLK of the extracted divider,
-with the NOR of 0.44 um NMOS, from an extracted kit buffer with 5 fF of wire on CLK, the
-buffer's source trimmed so that the CLK pin sees 50.00% duty, and ran the quad bench's circuit
-and measurement at tt:
+spacings, and every phase's width follows its spacing. `make clk-drive` runs the quad bench at
+tt with CLK from an extracted kit buffer through 5 fF of wire, the buffer's source trimmed until
+CLK is high for half the period at mid-swing (Benches, Phase path at VDDH). It gave:
 
 | CLK from | CLK rise / fall, 20 to 80% (ps) | Phase error (degrees) | Width error (points) | Least gap (ps) |
 |---|---|---|---|---|
-| ideal source (the quad bench) | 30 / 30 | 1.58 | 1.85 | 15.30 |
-| sg13g2_buf_1 | 50.9 / 39.5 | 3.85 | 2.62 | 14.57 |
-| sg13g2_buf_2 | 30.6 / 28.5 | 2.56 | 2.19 | 15.73 |
-| sg13g2_buf_4 | 25.0 / 21.3 | 2.49 | 2.15 | 15.67 |
-| sg13g2_buf_8 | 17.1 / 18.2 | 1.66 | 1.89 | 15.46 |
-| sg13g2_buf_16 | 14.9 / 16.1 | 1.55 | 1.85 | 15.40 |
+| ideal source (the quad bench) | 30 / 30 | 1.56 | 1.02 | 7.05 |
+| sg13g2_buf_1 | 50.9 / 39.5 | 3.83 | 1.78 | 6.31 |
+| sg13g2_buf_2 | 30.6 / 28.5 | 2.54 | 1.35 | 7.44 |
+| sg13g2_buf_4 | 25.0 / 21.3 | 2.47 | 1.31 | 7.39 |
+| sg13g2_buf_8 | 17.1 / 18.2 | 1.64 | 1.06 | 7.21 |
+| sg13g2_buf_16 | 14.9 / 16.1 | 1.53 | 1.02 | 7.16 |
 
-sg13g2_buf_8 is the weakest kit buffer with which the quad rows hold (3 degrees, 2 points, 0 ps).
-From sg13g2_buf_1 the phase error fails, and from sg13g2_buf_2 and sg13g2_buf_4 the width error
-does, by about 0.2 point.
+sg13g2_buf_2 is the weakest kit buffer with which the quad rows hold (3 degrees, 2 points, 0 ps).
+From sg13g2_buf_1 the phase error fails.
 
 #### At ss
 
@@ -578,7 +572,7 @@ sg13g2_dfrbp_1 wired as a divider, and the Liberty's search on a 100 MHz grid fi
 
 A study on the extracted cell looked for sizes that let the divider run at 2000 MHz at ss. Each
 variant below was drawn, checked in drc and lvs, extracted and run through the quad and
-div2q_fmax benches, with the first drawn NOR (0.37 um NMOS). None divides at 2000 MHz at ss.
+div2q_fmax benches. None divides at 2000 MHz at ss.
 
 | Variant | quad at tt: phase / width / gap | quad at ss, 2000 MHz | div2q_fmax tt / ss (MHz) |
 |---|---|---|---|
@@ -641,14 +635,13 @@ phase. It has thin-oxide devices only, on VDD.
 
 ![duq_nor25_1 schematic](pictures/duq_nor25_1_schematic.svg)
 
-The cell is two NOR halves in parallel, one in each row. Each half has a 0.44 um NMOS on each
+The cell is two NOR halves in parallel, one in each row. Each half has a 0.37 um NMOS on each
 input and a stack of two 1.15 um PMOS, all 0.13 um long, 8 devices in all. The lower stack has
 A next to VDD (M3) and B next to Y (M4), and the upper stack has them the other way round (M7 on
 B, M8 on A). When one input falls with the other low, Y rises through one stack whose inner node
 sits at VDD and one whose inner node starts at 0 V, whichever input it was, so A and B see the
 same devices and the rising delay does not depend on which input fell last. Each input drives
-0.88 um of NMOS and 2.3 um of PMOS. The NMOS are wider than the rising delay alone asks, so that
-the phases keep a gap over mismatch (Against mismatch, below).
+0.74 um of NMOS, as in sg13g2_nor2_1, and 2.3 um of PMOS.
 
 ### Sizing runs
 
@@ -671,8 +664,8 @@ VDD.
 | 0.37 / 1.12 | schematic | 5.32 / 5.32 | 4.52 / 4.52 | 60.9 / 55.6 | 90.2 / 85.7 | 5.67 / 5.67 |
 | 0.37 / 1.12, first layout | extracted | 7.42 / 6.49 | 7.78 / 6.58 | 67.2 / 59.8 | 101.1 / 93.3 | 7.64 / 6.04 |
 | 0.37 / 1.12 | extracted | 7.91 / 7.64 | 8.35 / 7.92 | 69.8 / 61.8 | 105.1 / 96.8 | 7.37 / 6.74 |
-| 0.37 / 1.15, first drawn | schematic | 4.05 / 4.05 | 2.46 / 2.46 | 60.0 / 56.0 | 88.7 / 86.3 | 5.77 / 5.77 |
-| 0.37 / 1.15, first drawn | extracted | 6.46 / 6.21 | 5.97 / 5.60 | 68.7 / 62.2 | 103.4 / 97.4 | 7.47 / 6.85 |
+| 0.37 / 1.15, drawn | schematic | 4.05 / 4.05 | 2.46 / 2.46 | 60.0 / 56.0 | 88.7 / 86.3 | 5.77 / 5.77 |
+| 0.37 / 1.15, drawn | extracted | 6.46 / 6.21 | 5.97 / 5.60 | 68.7 / 62.2 | 103.4 / 97.4 | 7.47 / 6.85 |
 | 0.37 / 1.16 | schematic | 3.64 / 3.64 | 1.79 / 1.79 | 59.7 / 56.1 | 88.3 / 86.5 | 5.81 / 5.81 |
 | 0.37 / 1.16 | extracted | 5.99 / 5.75 | 5.20 / 4.84 | 68.3 / 62.3 | 102.8 / 97.6 | 7.51 / 6.89 |
 | 0.37 / 1.2 | schematic | 2.05 / 2.05 | -0.82 / -0.82 | 58.6 / 56.6 | 86.5 / 87.3 | 5.95 / 5.95 |
@@ -685,13 +678,12 @@ VDD.
 | 0.40 / 1.26 | extracted | 5.33 / 5.11 | 4.59 / 4.26 | 65.8 / 60.5 | 98.9 / 94.3 | 8.13 / 7.50 |
 | 0.42 / 1.26 | schematic | 5.09 / 5.09 | 4.81 / 4.81 | 57.8 / 52.7 | 85.3 / 80.5 | 6.39 / 6.39 |
 | 0.45 / 1.23 | schematic | 8.92 / 8.92 | 11.38 / 11.38 | 59.0 / 50.1 | 87.2 / 75.8 | 6.42 / 6.42 |
-| 0.44 / 1.15, drawn | extracted | 14.38 / 14.02 | 19.95 / 19.35 | 69.7 / 55.3 | 105.2 / 85.2 | 7.78 / 7.17 |
 
 d follows the ratio of PMOS to NMOS width. Near the drawn sizes extraction adds 2 to 4 ps to it,
 more at ss, because it lengthens the rising delay more than the falling one (8.6 against 6.2 ps
 at tt for the drawn sizes). On the extracted netlists d falls by about 47 ps per um of PMOS at
-tt and 77 ps per um at ss. We drew 0.37 / 1.15 um first, which gives 6.2 to 6.5 ps at tt and
-5.6 to 6.0 ps at ss. The 0.40 um NMOS with 1.24 um PMOS gives the same d and a falling delay 2 ps
+tt and 77 ps per um at ss. We drew 0.37 / 1.15 um, which gives 6.2 to 6.5 ps at tt and 5.6 to
+6.0 ps at ss. The 0.40 um NMOS with 1.24 um PMOS gives the same d and a falling delay 2 ps
 shorter, for 7% more input load. Each row holds an NMOS and a PMOS finger with two Metal1 lanes
 between them, which leaves room for at most 1.68 um of both together, so a 0.42 um NMOS cannot
 have the PMOS that its d asks for.
@@ -702,18 +694,18 @@ between the two risers (the drawn cell) A couples 1.13 fF to Y and B 0.80 fF, an
 1 ps slower than B on both edges. A carries 2.35 fF of wiring against 2.01 fF for B, because its
 riser starts in the outer lane.
 
-On the same bench, with both cells extracted, the falling drive is a little stronger than
-sg13g2_nor2_1's and the rising drive twice as strong. The falling delay is still 8 ps longer at
-10 fF, where its slope is 12% lower than the kit's, so the difference lies in the cell's own load
-on Y and the wider PMOS that the input turns off, not in its drive.
+On the same bench, with both cells extracted, the falling drive nearly matches sg13g2_nor2_1
+and the rising drive is twice as strong. The falling delay is 15 ps longer at 10 fF while its
+slope is within 5% of the kit's, so the difference lies in the cell's own load on Y and the
+wider PMOS that the input turns off, not in its drive.
 
 | Cell, tt | A to Y rise / fall at 10 fF (ps) | Rise / fall slope from 10 to 40 fF (ps/fF) | C(A) in Liberty (fF) |
 |---|---|---|---|
-| duq_nor25_1 | 69.7 / 55.3 | 2.83 / 1.94 | 7.78 |
+| duq_nor25_1 | 68.7 / 62.2 | 2.83 / 2.31 | 7.48 |
 | sg13g2_nor2_1 | 94.4 / 46.9 | 5.76 / 2.21 | 3.04 |
 
 In the Liberty built with this cell, at an input slew of 0.3294 ns and 64.8 fF on Y, A to Y takes
-325.6 / 297.0 ps (rise / fall) at tt and 456.7 / 402.7 ps at ss, against 528.9 / 343.8 and
+324.6 / 323.2 ps (rise / fall) at tt and 454.7 / 448.6 ps at ss, against 528.9 / 343.8 and
 774.1 / 469.1 ps for sg13g2_nor2_1 in the kit's Liberty.
 
 ### Driven by an inverter
@@ -726,10 +718,10 @@ where the 50 ps ramp has 30 ps.
 
 | PMOS (um) | Driver | Driver's rise / fall, tt (ps) | d of A / B, tt (ps) | d of A / B, ss (ps) |
 |---|---|---|---|---|
-| 1.15, first drawn | 50 ps ramp | 30 / 30 | 6.46 / 6.21 | 5.97 / 5.60 |
-| 1.15, first drawn | sg13g2_inv_1 | 50.5 / 36.9 | -9.21 / -9.38 | -18.06 / -18.27 |
-| 1.15, first drawn | sg13g2_inv_2 | 26.2 / 19.4 | -1.51 / -1.76 | -6.75 / -7.08 |
-| 1.15, first drawn | sg13g2_inv_4 | 16.7 / 12.8 | 2.73 / 2.44 | -0.68 / -1.08 |
+| 1.15, drawn | 50 ps ramp | 30 / 30 | 6.46 / 6.21 | 5.97 / 5.60 |
+| 1.15, drawn | sg13g2_inv_1 | 50.5 / 36.9 | -9.21 / -9.38 | -18.06 / -18.27 |
+| 1.15, drawn | sg13g2_inv_2 | 26.2 / 19.4 | -1.51 / -1.76 | -6.75 / -7.08 |
+| 1.15, drawn | sg13g2_inv_4 | 16.7 / 12.8 | 2.73 / 2.44 | -0.68 / -1.08 |
 | 1.0 | sg13g2_inv_1 | 47.2 / 34.3 | -0.24 / -0.58 | -3.79 / -4.28 |
 | 1.0 | sg13g2_inv_2 | 24.8 / 18.3 | 7.13 / 6.68 | 7.12 / 6.46 |
 | 0.85 | sg13g2_inv_1 | 44.3 / 32.0 | 10.94 / 10.33 | 14.05 / 13.12 |
@@ -737,32 +729,33 @@ where the 50 ps ramp has 30 ps.
 
 The inverter's rise is slower than its fall, which lengthens the NOR's falling delay, but the
 edge rate alone does not explain the drop: sg13g2_inv_4, whose edges are faster than the ramp,
-still takes 3.7 ps off d at tt and 6.7 ps at ss. With the first drawn sizes and inv_1 buffers
-the phases would overlap. The size therefore depends on the divider's output buffers. With buffers
+still takes 3.7 ps off d at tt and 6.7 ps at ss. With the drawn sizes and inv_1 buffers the
+phases would overlap. The size therefore depends on the divider's output buffers. With buffers
 of sg13g2_inv_2 size, 1.0 um PMOS gives 7 ps at both corners, and with sg13g2_inv_1 the PMOS for
-a d of a few ps lies between 0.85 and 1.0 um. Once the divider was drawn, the quad bench with
-its own output inverters set the NMOS width (Against mismatch, below).
+a d of a few ps lies between 0.85 and 1.0 um. The divider's output inverters (0.74 / 1.5 um,
+about sg13g2_inv_1 with a wider PMOS) drive the drawn cell in the quad bench, which prints the
+d of each NOR (Benches, Quadrature phases).
 
-The specification's corners are tt and ss. For the first drawn sizes, at the corners of make
-corners, on the ramp bench and the extracted netlist, d of A is 1.5 ps at ff and -40 C, -1.6 ps at ff and 125 C, -11.3 and
+The specification's corners are tt and ss. At the corners of make corners, on the ramp bench and
+the extracted netlist, d of A is 1.5 ps at ff and -40 C, -1.6 ps at ff and 125 C, -11.3 and
 -14.4 ps at sf, 12.8 and 11.9 ps at fs (-40 and 125 C), and 8.9 ps at ss and -40 C. It follows
 the N to P skew, as the rise and fall of any static NOR do.
 
 ### Against mismatch
 
-Each chip is a mismatch sample, and the specification asks that the least gap between phases,
-over 30 samples at tt, stays at or above 0 ps at 3 sigma below its mean (quad_gap_mismatch). The
-gap after a phase is the NOR's d less the skew of the latch pair that ends it (Benches,
-Quadrature phases), and with the first drawn NOR it was 7.05 ps at nominal, with a sigma of
-3.14 ps over mismatch, so 6 of the 30 samples overlapped.
+Each chip is a mismatch sample, and quad_gap_mismatch asks that the least gap between phases,
+over 30 samples at tt, stays at or above 0 ps at 3 sigma below its mean. The gap after a phase
+is the NOR's d less the skew of the latch pair that ends it (Benches, Quadrature phases). With
+the drawn cells it is 7.05 ps at nominal and 3.14 ps in sigma, so 3 sigma below the mean lies
+at -6.15 ps, 6 of the 30 samples overlap, and the row is not met.
 
-We first ran the quad bench on copies of the extracted netlists of the first drawn cells with
-device widths scaled (drain areas and wiring unchanged), with signoff's mismatch header and seeds
-1 to 30. The last rows are drawn cells, extracted.
+We ran the quad bench on copies of the extracted netlists with device widths scaled (drain areas
+and wiring unchanged), with signoff's mismatch header and seeds 1 to 30, and on three NOR cells
+drawn with wider NMOS and extracted.
 
 | NOR NMOS / PMOS, divider outputs | Netlist | Phase / width / gap at tt | Gap over mismatch: mean, sigma, mean less 3 sigma (ps) | Phase error over mismatch, 3 sigma (degrees) |
 |---|---|---|---|---|
-| 0.37 / 1.15, first drawn | extracted | 1.56 / 1.02 / 7.05 | 3.27, 3.14, -6.15 | 5.22 |
+| 0.37 / 1.15, drawn | extracted | 1.56 / 1.02 / 7.05 | 3.27, 3.14, -6.15 | 5.22 |
 | x2 / x2 | scaled | 1.74 / 0.74 / 3.74 | 0.68, 2.71, -7.45 | 5.49 |
 | x4 / x4 | scaled | 1.70 / 0.61 / 2.43 | -1.04, 3.05, -10.18 | 6.15 |
 | x1 / x1, outputs x2 | scaled | 1.12 / 1.10 / 7.21 | 3.33, 2.59, -4.45 | 5.04 |
@@ -774,22 +767,17 @@ device widths scaled (drain areas and wiring unchanged), with signoff's mismatch
 | x1.25 / x1 | scaled | 1.58 / 2.05 / 17.31 | 13.86, 3.02, 4.80 | 5.26 |
 | 0.43 / 1.15 | extracted | 1.58 / 1.74 / 14.23 | 11.22, 3.06, 2.04 | 5.17 |
 | 0.435 / 1.15 | extracted | 1.58 / 1.80 / 14.77 | 11.24, 3.08, 2.00 | 5.26 |
-| 0.44 / 1.15, drawn | extracted | 1.58 / 1.85 / 15.30 | 12.31, 3.06, 3.15 | 5.18 |
+| 0.44 / 1.15 | extracted | 1.58 / 1.85 / 15.30 | 12.31, 3.06, 3.15 | 5.18 |
 
-Larger NORs lower the sigma by about 0.4 ps at twice the width and not at four times the
-width. Larger output inverters lower it by about 0.5 ps, but they
-mean a new divider layout. What moves the figure is the
-nominal gap, which follows d, and d follows the ratio of NMOS to PMOS. Every picosecond of gap
-is taken from the widths, so the width error grows by about 0.1 point a picosecond and the
-quad_width limit of 2 points closes the window from the other side. The drawn cell sits where
-both keep a margin: 0.15 point on the width at tt and 3.15 ps on the gap over mismatch. It needs
-only the NMOS widths changed, which the two-lane rows hold (0.44 and 1.15 um, against 1.68 um
-for both).
-
-The margin on the gap rests on 30 samples. On seeds 31 to 60, which gate nothing, the same cells
-give a mean of 11.02 ps, a sigma of 3.35 ps and 0.98 ps at 3 sigma below the mean, with no
-sample under 5.26 ps. Over the 30 samples of the specification the width error runs from 1.54 to
-2.75 points, where the first drawn NOR gave 0.70 to 2.03.
+Larger NORs lower the sigma by about 0.4 ps at twice the width and not at four times the width.
+Larger output inverters lower it by about 0.5 ps, but they mean a new divider layout. What moves
+the figure is the nominal gap, which follows d, and d follows the ratio of NMOS to PMOS. Every
+picosecond of gap is taken from the widths, about 0.1 point a picosecond at the quad clock, and
+duq_isolo_1 and duq_lsup_1 pass the narrower phases on to VDDH, where the chain width rows are
+already missed. The NOR of 0.44 um NMOS, which meets quad_gap_mismatch, reads 5.15 points in
+the chain bench at tt against 4.49 for the drawn cell, so the drawn cell keeps 0.37 um.
+Lowering the sigma without moving the nominal gap, as the larger output inverters do, is the way
+that costs no width.
 
 ### Layout
 
