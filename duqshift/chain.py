@@ -1,9 +1,6 @@
 """The phase path at VDDH, from CLK through duq_div2q_1, four duq_nor25_1, duq_isolo_1 and
 duq_lsup_1, as a command bench of signoff."""
 
-import argparse
-import os
-import sys
 from dataclasses import dataclass
 
 from duqshift import characterise, quad, toggle
@@ -59,29 +56,11 @@ class Bench(quad.Bench):
         return quad.phase_figures(rises, falls, self.period, SHIFTED)
 
 
-def arguments(argv):
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--driver", required=True, help="kit buffer that drives CLK through 5 fF")
-    return parser.parse_args(argv)
-
-
 def main(argv=None):
-    options = arguments(argv)
-    try:
-        bench = Bench(os.path.abspath(toggle.environment("SIGNOFF_HEADER")),
-                      os.path.abspath(toggle.environment("SIGNOFF_NETLIST")),
-                      toggle.environment("SIGNOFF_DIR"),
-                      float(toggle.environment("SIGNOFF_VDD")),
-                      float(toggle.environment("SIGNOFF_CHAIN_CLK_MHZ")),
-                      1e-12 * float(toggle.environment("SIGNOFF_RAMP_PS")),
-                      1e-15 * float(toggle.environment("SIGNOFF_UNIT_LOAD_FF")),
-                      driver=options.driver,
-                      vddh=float(toggle.environment("SIGNOFF_VDDH")))
-        phases, clock = bench.run()
-    except (quad.QuadError, toggle.ToggleError, characterise.CharacteriseError,
-            ValueError) as error:
-        sys.exit(f"chain: {error}")
-    print("\n".join(phases.figures() + clock))
+    options = quad.arguments(argv, driver_required=True)
+    quad.report("chain", lambda: quad.from_environment(
+        Bench, "SIGNOFF_CHAIN_CLK_MHZ", driver=options.driver,
+        vddh=float(toggle.environment("SIGNOFF_VDDH"))))
 
 
 if __name__ == "__main__":

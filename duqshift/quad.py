@@ -447,27 +447,37 @@ def check_start(log):
                                 f"{', '.join(START)} must keep their names in {DIVIDER}")
 
 
-def arguments(argv):
+def arguments(argv, driver_required=False):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--driver", help="kit buffer that drives CLK through 5 fF")
+    parser.add_argument("--driver", required=driver_required,
+                        help="kit buffer that drives CLK through 5 fF")
     return parser.parse_args(argv)
+
+
+def from_environment(kind, clock, **options):
+    """A bench of class kind on signoff's environment, with CLK from the parameter clock."""
+    return kind(os.path.abspath(toggle.environment("SIGNOFF_HEADER")),
+                os.path.abspath(toggle.environment("SIGNOFF_NETLIST")),
+                toggle.environment("SIGNOFF_DIR"),
+                float(toggle.environment("SIGNOFF_VDD")),
+                float(toggle.environment(clock)),
+                1e-12 * float(toggle.environment("SIGNOFF_RAMP_PS")),
+                1e-15 * float(toggle.environment("SIGNOFF_UNIT_LOAD_FF")), **options)
+
+
+def report(name, make_bench):
+    """Print the figures of one run, or stop with the reason that it has none."""
+    try:
+        phases, clock = make_bench().run()
+    except (QuadError, toggle.ToggleError, characterise.CharacteriseError, ValueError) as error:
+        sys.exit(f"{name}: {error}")
+    print("\n".join(phases.figures() + clock))
 
 
 def main(argv=None):
     options = arguments(argv)
-    try:
-        bench = Bench(os.path.abspath(toggle.environment("SIGNOFF_HEADER")),
-                      os.path.abspath(toggle.environment("SIGNOFF_NETLIST")),
-                      toggle.environment("SIGNOFF_DIR"),
-                      float(toggle.environment("SIGNOFF_VDD")),
-                      float(toggle.environment("SIGNOFF_QUAD_CLK_MHZ")),
-                      1e-12 * float(toggle.environment("SIGNOFF_RAMP_PS")),
-                      1e-15 * float(toggle.environment("SIGNOFF_UNIT_LOAD_FF")),
-                      driver=options.driver)
-        phases, clock = bench.run()
-    except (QuadError, toggle.ToggleError, characterise.CharacteriseError, ValueError) as error:
-        sys.exit(f"quad: {error}")
-    print("\n".join(phases.figures() + clock))
+    report("quad", lambda: from_environment(Bench, "SIGNOFF_QUAD_CLK_MHZ",
+                                            driver=options.driver))
 
 
 if __name__ == "__main__":

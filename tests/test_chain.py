@@ -174,4 +174,4 @@ def test_bench_without_driver_or_environment_fails():
     assert result.returncode != 0 and "--driver" in result.stderr
     result = subprocess.run(["python3", "-m", "duqshift.chain", "--driver", "sg13g2_buf_2"],
                             cwd=ROOT, env=environment, capture_output=True, text=True)
-    assert result.returncode != 0 and "SIGNOFF_HEADER is not set" in result.stderr
+    assert result.returncode != 0 and "chain: SIGNOFF_VDDH is not set" in result.stderr
