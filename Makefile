@@ -24,7 +24,7 @@ TEMPLATE := template/duq_template.json
 LAYOUT_HELPERS := duqshift/draw.py duqshift/place.py duqshift/route.py duqshift/frame.py
 
 .PHONY: all views cdl gds lef template extract characterise lib verilog schematics update test \
-	unit wells hvgate signoff abut-flipped clk-drive clean
+	unit wells hvgate signoff abut-flipped clk-drive mismatch-study clean
 
 all: views lib verilog
 
@@ -132,6 +132,13 @@ abut-flipped: gds $(FLIPPED)
 
 signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml
+
+# quad and chain figures of the extracted cells with the NOR's NMOS and PMOS and the divider's
+# output inverters widened by these factors, for the table of the design notes
+SCALED := 1:1:1 2:2:1 4:4:1 1:1:2 2.5:2:1 2.5:2:2 2:1.5:1 1.15:1:1 1.19:1:1 1.2:1:1 1.25:1:1 \
+	1.08:1:2 1.1:1:2 1.05:1:3
+mismatch-study: extract
+	$(PYTHON) -m duqshift.scaled $(SCALED) --work $(BUILD)/scaled --jobs $(JOBS)
 
 # the quad bench at tt with CLK from each kit buffer, for the CLK drive table of the design notes
 CLK_DRIVERS := sg13g2_buf_1 sg13g2_buf_2 sg13g2_buf_4 sg13g2_buf_8 sg13g2_buf_16

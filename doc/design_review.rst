@@ -391,7 +391,8 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - medium
      - None yet. Wider NOR25 NMOS meet the row but narrow every phase, which the chain width
        rows cannot spare (Design notes, duq_nor25_1, Against mismatch).
-     - quad_gap_mismatch in signoff run, on the pending list with its figure.
+     - quad_gap_mismatch in signoff run, on the pending list with its figure, and make
+       mismatch-study.
    * - 20
      - From sg13g2_buf_1 the quad phase error at tt is 3.83 degrees.
      - medium

@@ -50,6 +50,11 @@ bench (duqshift/soa.py), the quad bench (duqshift/quad.py), the chain bench
 specification.
 `make schematics` prints the schematic of each cell with xschem to build/doc/CELL.svg, from which
 the schematics in doc/pictures/ are copied.
+Two studies fill tables of the design notes and gate nothing. `make clk-drive` runs the quad
+bench at tt with CLK from each kit buffer (signoff/clk_drive.toml), and `make mismatch-study`
+runs the quad and chain benches on copies of the extracted netlists with the NOR and the
+divider's output inverters widened (duqshift/scaled.py), with 30 mismatch samples each. The
+second takes about 50 minutes with `JOBS=6`.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
 Debian packages, runs `make test` and prints signoff/pending.
 

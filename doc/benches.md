@@ -263,9 +263,9 @@ judged.
 | clk_rise_ps, clk_fall_ps | 20 to 80% times of CLK over the same periods, mean |
 | clk_trim_ps | what the trim added to the source's high time |
 
-The largest time step is 5 ps at every clock rate, the quad bench's step at 2000 MHz. At tt,
-T/200 (10 ps) read the phase error 0.1 degree lower and 2.5 ps read it 0.03 degree higher than 5
-ps. A run takes about 25 s at tt and 60 s at ss on one core.
+The largest time step is 5 ps at every clock rate, the quad bench's step at 2000 MHz. When the
+bench was written, with duq_nor25_1 at 0.44 um NMOS, T/200 (10 ps) read the phase error at tt
+0.1 degree lower than 5 ps, and 2.5 ps read it 0.03 degree higher.
 
 ### Checks of the method
 

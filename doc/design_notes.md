@@ -749,35 +749,42 @@ is the NOR's d less the skew of the latch pair that ends it (Benches, Quadrature
 the drawn cells it is 7.05 ps at nominal and 3.14 ps in sigma, so 3 sigma below the mean lies
 at -6.15 ps, 6 of the 30 samples overlap, and the row is not met.
 
-We ran the quad bench on copies of the extracted netlists with device widths scaled (drain areas
-and wiring unchanged), with signoff's mismatch header and seeds 1 to 30, and on three NOR cells
-drawn with wider NMOS and extracted.
+`make mismatch-study` (duqshift/scaled.py) runs the quad bench, with signoff's mismatch sections
+and seeds 1 to 30, and the chain bench at both corners and both VDDH on copies of the extracted
+netlists with device widths scaled. Drain areas and wiring stay as extracted. The first column
+gives the factors on the NOR's NMOS, its PMOS and the divider's output inverters, and 1:1:1 is
+the drawn cells, which read as in signoff run. The run below took 48 minutes with `JOBS=6`.
 
-| NOR NMOS / PMOS, divider outputs | Netlist | Phase / width / gap at tt | Gap over mismatch: mean, sigma, mean less 3 sigma (ps) | Phase error over mismatch, 3 sigma (degrees) |
-|---|---|---|---|---|
-| 0.37 / 1.15, drawn | extracted | 1.56 / 1.02 / 7.05 | 3.27, 3.14, -6.15 | 5.22 |
-| x2 / x2 | scaled | 1.74 / 0.74 / 3.74 | 0.68, 2.71, -7.45 | 5.49 |
-| x4 / x4 | scaled | 1.70 / 0.61 / 2.43 | -1.04, 3.05, -10.18 | 6.15 |
-| x1 / x1, outputs x2 | scaled | 1.12 / 1.10 / 7.21 | 3.33, 2.59, -4.45 | 5.04 |
-| x2.5 / x2 | scaled | 1.76 / 1.57 / 11.98 | 8.99, 2.64, 1.05 | 5.56 |
-| x2.5 / x2, outputs x2 | scaled | 1.29 / 1.49 / 11.22 | 8.55, 2.18, 2.01 | 4.95 |
-| x2 / x1.5 | scaled | 1.71 / 1.93 / 15.77 | 12.73, 2.70, 4.63 | 5.42 |
-| x1.15 / x1 | scaled | 1.58 / 1.68 / 13.59 | 10.05, 3.08, 0.82 | 5.25 |
-| x1.2 / x1 | scaled | 1.58 / 1.87 / 15.50 | 12.02, 3.05, 2.86 | 5.25 |
-| x1.25 / x1 | scaled | 1.58 / 2.05 / 17.31 | 13.86, 3.02, 4.80 | 5.26 |
-| 0.43 / 1.15 | extracted | 1.58 / 1.74 / 14.23 | 11.22, 3.06, 2.04 | 5.17 |
-| 0.435 / 1.15 | extracted | 1.58 / 1.80 / 14.77 | 11.24, 3.08, 2.00 | 5.26 |
-| 0.44 / 1.15 | extracted | 1.58 / 1.85 / 15.30 | 12.31, 3.06, 3.15 | 5.18 |
+| NMOS:PMOS:outputs | Phase / width / gap at tt | Gap over mismatch: mean, sigma, mean less 3 sigma, samples under 0 (ps) | Phase error over mismatch, 3 sigma (degrees) | Chain phase at tt (degrees) | Chain width at tt, tt 3.6 V, ss, ss 3.6 V (points) |
+|---|---|---|---|---|---|
+| 1:1:1 | 1.56 / 1.02 / 7.05 | 3.27, 3.14, -6.15, 6 | 5.22 | 3.19 | 4.49 / 4.06 / 3.22 / 2.63 |
+| 2:2:1 | 1.74 / 0.74 / 3.74 | 0.68, 2.71, -7.45, 13 | 5.49 | 3.18 | 4.27 / 3.86 / 3.23 / 2.65 |
+| 4:4:1 | 1.70 / 0.61 / 2.43 | -1.04, 3.05, -10.18, 18 | 6.15 | 3.21 | 4.19 / 3.78 / 3.33 / 2.76 |
+| 1:1:2 | 1.12 / 1.10 / 7.21 | 3.33, 2.59, -4.45, 3 | 5.04 | 2.92 | 4.49 / 4.06 / 3.10 / 2.49 |
+| 2.5:2:1 | 1.76 / 1.57 / 11.98 | 8.99, 2.64, 1.05, 0 | 5.56 | 3.56 | 4.89 / 4.42 / 3.55 / 3.05 |
+| 2.5:2:2 | 1.30 / 1.49 / 11.22 | 8.55, 2.18, 2.01, 0 | 4.95 | 3.27 | 4.82 / 4.35 / 3.37 / 2.82 |
+| 2:1.5:1 | 1.71 / 1.93 / 15.77 | 12.73, 2.70, 4.63, 0 | 5.42 | 3.73 | 5.21 / 4.70 / 3.66 / 3.18 |
+| 1.15:1:1 | 1.58 / 1.68 / 13.59 | 10.05, 3.08, 0.82, 0 | 5.25 | 3.51 | 5.00 / 4.52 / 3.48 / 2.96 |
+| 1.19:1:1 | 1.58 / 1.83 / 15.13 | 11.64, 3.06, 2.45, 0 | 5.25 | 3.59 | 5.13 / 4.63 / 3.55 / 3.04 |
+| 1.2:1:1 | 1.58 / 1.87 / 15.50 | 12.02, 3.05, 2.86, 0 | 5.25 | 3.62 | 5.16 / 4.66 / 3.56 / 3.06 |
+| 1.25:1:1 | 1.58 / 2.05 / 17.31 | 13.86, 3.02, 4.80, 0 | 5.26 | 3.72 | 5.31 / 4.80 / 3.64 / 3.15 |
+| 1.08:1:2 | 1.11 / 1.45 / 10.73 | 6.99, 2.57, -0.73, 0 | 5.04 | 3.07 | 4.77 / 4.31 / 3.25 / 2.67 |
+| 1.1:1:2 | 1.11 / 1.53 / 11.55 | 7.84, 2.57, 0.14, 0 | 5.04 | 3.11 | 4.83 / 4.37 / 3.29 / 2.72 |
+| 1.05:1:3 | 1.52 / 1.35 / 8.72 | 4.65, 2.45, -2.72, 0 | 5.39 | 2.78 | 4.62 / 4.18 / 3.13 / 2.52 |
 
-Larger NORs lower the sigma by about 0.4 ps at twice the width and not at four times the width.
-Larger output inverters lower it by about 0.5 ps, but they mean a new divider layout. What moves
-the figure is the nominal gap, which follows d, and d follows the ratio of NMOS to PMOS. Every
-picosecond of gap is taken from the widths, about 0.1 point a picosecond at the quad clock, and
-duq_isolo_1 and duq_lsup_1 pass the narrower phases on to VDDH, where the chain width rows are
-already missed. The NOR of 0.44 um NMOS, which meets quad_gap_mismatch, reads 5.15 points in
-the chain bench at tt against 4.49 for the drawn cell, so the drawn cell keeps 0.37 um.
-Lowering the sigma without moving the nominal gap, as the larger output inverters do, is the way
-that costs no width.
+Larger NORs lower the sigma by about 0.4 ps at twice the width and not at four times the width,
+and larger output inverters by about 0.5 ps. What moves the figure is the nominal gap, which
+follows d, and d follows the ratio of NMOS to PMOS. Every picosecond of gap is taken from the
+widths of the 1.2 V phases, about 0.1 point a picosecond at the quad clock, and duq_isolo_1 and
+duq_lsup_1 pass the narrower phases on to VDDH, where the chain width rows are already missed.
+Wider NMOS alone (1.15 to 1.25:1:1) meet the row only with 11 to 18% more chain width at tt. A
+NOR of 0.44 um NMOS (about 1.19:1:1), drawn and extracted, read 3.14 ps in signoff run and 5.15
+points in the chain bench, so the drawn cell keeps 0.37 um.
+
+The candidates that cost less width lower the sigma as well. With the output inverters doubled,
+NMOS 1.1 times as wide (1.1:1:2) just meet the row (0.14 ps) with 7.6% more chain width at tt,
+and a NOR twice the size with NMOS a quarter wider again (2.5:2:2) meets it at 2.01 ps with 7.3%
+more. Both need a new divider layout, and the second a NOR of twice the area.
 
 ### Layout
 
