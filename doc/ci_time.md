@@ -35,6 +35,26 @@ a210b65, with the first three cells only, took 461 s: characterisation 87 s and 
 runs through the whole cycle, a pulse-width search and four leakage states) and in the spec
 check (the 30 mismatch samples of the quad bench).
 
+## With the chain bench
+
+The run of `.ci/run` on a clean clone of commit 309ac0a, on 2 cores with `taskset -c 0,1`, an
+empty HOME and nothing else running, took 1543 s (25.7 minutes). The library held the same five
+cells, and signoff now also ran the chain bench. The host was slower than earlier the same day:
+the tt run of the chain bench, alone on one core, took 59 s just after this CI run and 44 s
+in the morning, so the times below run high against the tables above.
+
+| Stage | Measured, 2 cores |
+|---|---|
+| install, CDL, layout, LEF and extraction | 81 s |
+| characterisation, tt and ss | 568 s |
+| Liberty and Verilog | 7 s |
+| test: unit tests, well check, flipped abutment and signoff run | 887 s |
+| of which unit tests (461) | 93 s |
+| of which signoff spec | 621 s |
+
+The chain bench's runs in it took 55 s at tt, 73 s at tt with VDDH 3.6 V, 150 s at ss, 132 s at
+ss with VDDH 3.6 V and 35 s for the goal at 2000 MHz, 445 s of runs in all.
+
 ## Benches
 
 The benches were also run alone, with `signoff run --only spec` on the same clone and 2 cores,
