@@ -459,6 +459,14 @@ def test_clock_that_stays_high_fails():
         quad.clock_figures(times, clock, VDD, 500e-12, 1e-9, 8)
 
 
+def test_clock_that_never_reaches_80_percent_fails():
+    times = numpy.linspace(0, 6e-9, 60001)
+    # a clock that peaks at 75% of VDD
+    clock = 0.75 * trapezoid(times, 500e-12, 250e-12, 40e-12, 40e-12, 250e-12)
+    with pytest.raises(quad.QuadError, match="does not cross 20 and 80% of VDD"):
+        quad.clock_figures(times, clock, VDD, 500e-12, 1e-9, 8)
+
+
 def driven(tmp_path):
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt duq_div2q_1 CLK Q0 Q90 Q180 Q270 VDD VSS\n.ends\n"
