@@ -366,30 +366,32 @@ class Bench:
     def title(self):
         return f"* {self.name}: {DIVIDER} and four {NOR} at {self.clock_mhz:g} MHz"
 
+    def circuit_lines(self, title):
+        """Title, includes, supplies, the clock and the divider, which every deck holds."""
+        return ([title, f".include {self.header}", f".include {self.netlist}"]
+                + self.supply_lines() + self.clock_lines() + self.divider_lines())
+
+    def control_lines(self, stop, data, probes):
+        """The start state of the ring and a transient at the bench's step into data.
+
+        The trim run takes the step of the full run, so that both see the same edges."""
+        return [start_state(self.vdd), ".control", "set num_threads=1", "set wr_singlescale",
+                "set wr_vecnames", f"tran {self.step:.6g} {stop:.6g} 0 {self.step:.6g}",
+                f"wrdata {data} " + " ".join(f"v({name})" for name in probes),
+                "quit", ".endc", ".end"]
+
     def deck(self):
-        lines = [self.title(), f".include {self.header}", f".include {self.netlist}"]
-        lines += self.supply_lines() + self.clock_lines() + self.divider_lines()
-        lines += self.stage_lines()
-        step = self.step
         stop = self.start + (SETTLE_PERIODS + JUDGED_PERIODS + 2) * self.period
-        lines += [start_state(self.vdd), ".control", "set num_threads=1", "set wr_singlescale",
-                  "set wr_vecnames", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                  f"wrdata {self.name}.dat " + " ".join(f"v({name})" for name in self.probes),
-                  "quit", ".endc", ".end"]
+        lines = self.circuit_lines(self.title()) + self.stage_lines()
+        lines += self.control_lines(stop, f"{self.name}.dat", self.probes)
         return "\n".join(lines) + "\n"
 
     def trim_deck(self):
         """The driver and the divider alone, whose CLK pin sees the whole load of CLK."""
-        # the time step of the full run, so that both see the same edges
-        step = self.step
         stop = self.start + (TRIM_CLOCKS + 1) * self.period / 2
-        lines = [f"* {self.name}: {self.driver} into CLK of {DIVIDER}, trim "
-                 f"{1e12 * self.trim:.3f} ps", f".include {self.header}",
-                 f".include {self.netlist}"]
-        lines += self.supply_lines() + self.clock_lines() + self.divider_lines()
-        lines += [start_state(self.vdd), ".control", "set num_threads=1", "set wr_singlescale",
-                  "set wr_vecnames", f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
-                  "wrdata trim.dat v(clk)", "quit", ".endc", ".end"]
+        lines = self.circuit_lines(f"* {self.name}: {self.driver} into CLK of {DIVIDER}, trim "
+                                   f"{1e12 * self.trim:.3f} ps")
+        lines += self.control_lines(stop, "trim.dat", ("clk",))
         return "\n".join(lines) + "\n"
 
     def clock_duty(self, times, clock, judged):
