@@ -61,14 +61,18 @@ def subckt_ports(netlist, cell):
     return match.group(1).split()
 
 
-def _header(title, corner, netlist):
+def _header(title, corner, netlist=None, seed=None):
+    """Models of the corner, or their mismatch sections with the sample's seed."""
     models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
-    return [f"* {title}",
-            f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
-            f".lib {models}/cornerMOShv.lib mos_{corner.process}",
-            f".include {os.path.abspath(netlist)}",
-            f".temp {corner.temp:g}",
-            ".option reltol=1e-4"]
+    section = f"mos_{corner.process}_mismatch" if seed else f"mos_{corner.process}"
+    lines = [f"* {title}",
+             f".lib {models}/cornerMOSlv.lib {section}",
+             f".lib {models}/cornerMOShv.lib {section}"]
+    if seed:
+        lines.append(f".option seed={seed}")
+    if netlist:
+        lines.append(f".include {os.path.abspath(netlist)}")
+    return lines + [f".temp {corner.temp:g}", ".option reltol=1e-4"]
 
 
 def _supplies(cell, corner):

@@ -9,7 +9,7 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 
-from duqshift import chain, characterise, corners, kit, quad
+from duqshift import chain, characterise, corners, quad
 
 DRIVER = "sg13g2_buf_2"
 CELLS = (quad.DIVIDER, quad.NOR, chain.ISOLATION, chain.SHIFTER, DRIVER)
@@ -87,16 +87,9 @@ def read_cells(folder):
 
 
 def header(path, corner, seed=None):
-    models = os.path.join(kit.kit_root(), "libs.tech", "ngspice", "models")
-    section = f"mos_{corner.process}_mismatch" if seed else f"mos_{corner.process}"
-    lines = [f"* {corner.name}" + (f" sample {seed}" if seed else ""),
-             f".lib {models}/cornerMOSlv.lib {section}",
-             f".lib {models}/cornerMOShv.lib {section}"]
-    if seed:
-        lines.append(f".option seed={seed}")
-    lines += [f".temp {corner.temp:g}", ".option reltol=1e-4"]
+    title = f"{corner.name}" + (f" sample {seed}" if seed else "")
     with open(path, "w") as handle:
-        handle.write("\n".join(lines) + "\n")
+        handle.write("\n".join(characterise._header(title, corner, seed=seed)) + "\n")
     return path
 
 

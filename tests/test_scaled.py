@@ -103,3 +103,12 @@ def test_row_keeps_the_order_of_the_chain_runs():
     assert cells[2] == "1.25, 2.22, -5.40, 1"
     assert cells[4] == "3.20"
     assert cells[5] == "4.50 / 4.10 / 3.20 / 2.60"
+
+
+def test_header_selects_mismatch_only_with_a_seed(tmp_path):
+    typical = scaled.corners.corner("tt")
+    nominal = open(scaled.header(str(tmp_path / "a.spice"), typical)).read()
+    sample = open(scaled.header(str(tmp_path / "b.spice"), typical, 7)).read()
+    assert "mos_tt\n" in nominal and "mismatch" not in nominal and "seed" not in nominal
+    assert sample.count("mos_tt_mismatch\n") == 2 and ".option seed=7\n" in sample
+    assert ".include" not in sample
