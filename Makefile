@@ -134,9 +134,9 @@ signoff: views lib verilog
 	$(SIGNOFF) run signoff/duqshift.toml
 
 # quad and chain figures of the extracted cells with the NOR's NMOS and PMOS and the divider's
-# output inverters widened by these factors, for the table of the design notes
-SCALED := 1:1:1 2:2:1 4:4:1 1:1:2 2.5:2:1 2.5:2:2 2:1.5:1 1.15:1:1 1.19:1:1 1.2:1:1 1.25:1:1 \
-	1.08:1:2 1.1:1:2 1.05:1:3
+# output inverters scaled by these factors, for the table of the design notes: the NOR's NMOS at
+# 0.37, 0.41, 0.415 (drawn) and 0.42 um
+SCALED := 0.892:1:1 0.988:1:1 1:1:1 1.012:1:1
 mismatch-study: extract
 	$(PYTHON) -m duqshift.scaled $(SCALED) --work $(BUILD)/scaled --jobs $(JOBS)
 

@@ -29,8 +29,8 @@ Plan review
      - The quad rows at tt and ss in signoff run. The quad bench (duqshift/quad.py) prints
        pair_a_skew_ps and pair_b_skew_ps, and tests/test_quad.py runs it on a divider of
        single-ended latches (tests/cases/quad_single_ended.spice), which reads 17.6 degrees at
-       tt and must read 6 to 20. The drawn divider reads 1.56 degrees with pair skews of -7.4
-       and -7.0 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
+       tt and must read 6 to 20. The drawn divider reads 1.37 degrees with pair skews of -6.6
+       and -6.2 ps at tt. At ss it does not divide at 2000 MHz, and those rows stand pending.
    * - 2
      - A thin NMOS behind a thick cascode gives no more current than the thick NMOS alone, so
        the planned sizing was about ten times optimistic.
@@ -386,15 +386,16 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - min_period on CLK, from continuous clocking.
      - tests/test_min_period.py in make test.
    * - 19
-     - Over 30 mismatch samples at tt, adjacent phases overlap in 6, and the least gap 3 sigma
-       below its mean is -6.15 ps.
+     - In the first drawn cells, over 30 mismatch samples at tt, adjacent phases overlapped in
+       6, and the least gap 3 sigma below its mean was -6.15 ps.
      - medium
-     - None yet. Wider NOR25 NMOS meet the row but narrow every phase, which the chain width
-       rows cannot spare (Design notes, duq_nor25_1, Against mismatch).
-     - quad_gap_mismatch in signoff run, on the pending list with its figure, and make
-       mismatch-study.
+     - Divider output inverters of 1.0 / 2.0 um and NOR25 NMOS of 0.415 um: 0.28 ps, with no
+       sample overlapping, for 9% more chain width at tt (Design notes, duq_nor25_1, Against
+       mismatch).
+     - quad_gap_mismatch in signoff run, and make mismatch-study.
    * - 20
-     - From sg13g2_buf_1 the quad phase error at tt is 3.83 degrees.
+     - From sg13g2_buf_1 the quad phase error at tt is 3.65 degrees and the width error 2.25
+       points.
      - medium
      - The CLK condition is stated: sg13g2_buf_2 or stronger.
      - make clk-drive (Design notes, duq_div2q_1, CLK drive).
@@ -402,5 +403,11 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - A fix for row 19 narrowed the 3.3 V phases by over a tenth, and no committed bench
        compared them.
      - medium
-     - The chain bench runs in signoff run, and the NOR is back at 0.37 um.
+     - The chain bench runs in signoff run, and the 0.44 um NOR was undone.
      - chain rows in signoff run.
+   * - 22
+     - Doubled divider output inverters met row 19 but cut the divider's rate at ss from 1700
+       to 1400 MHz.
+     - medium
+     - Two fingers of 1.0 / 2.0 um at the same footprint: 1600 MHz.
+     - min_period in the Liberty (make lib).

@@ -34,12 +34,12 @@ DEVICES = {
 # nodes of a latch see the same wiring: output inverter, clocked inverter, keeper, keeper,
 # clocked inverter, output inverter. A clocked inverter's half stacks are the two halves of
 # one four-finger PCell.
-LATCH = [("o1", "nmos", 0.74, 2), ("o1", "pmos", 1.5, 2),
+LATCH = [("o1", "nmos", 1.0, 2), ("o1", "pmos", 2.0, 2),
          ("x1", "nmos", 2.0, 4), ("x1", "pmos", 4.0, 4),
          ("k1", "nmos", 0.3, 1), ("k1", "pmos", 0.45, 1),
          ("k2", "nmos", 0.3, 1), ("k2", "pmos", 0.45, 1),
          ("x2", "nmos", 2.0, 4), ("x2", "pmos", 4.0, 4),
-         ("o2", "nmos", 0.74, 2), ("o2", "pmos", 1.5, 2)]
+         ("o2", "nmos", 1.0, 2), ("o2", "pmos", 2.0, 2)]
 
 # each row's nets: clocked inverters (output, data, NMOS clock, PMOS clock), keepers and
 # output inverters (input, output)

@@ -507,7 +507,7 @@ T {outputs Q90 and Q270} 2220 -100 0 0 0.3 0.3 {}
 T {outputs Q0 and Q180} 2220 600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 180 0 0 {name=M56
 l=0.13u
-w=1.5u
+w=2.0u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -515,7 +515,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 320 0 0 {name=M55
 l=0.13u
-w=0.74u
+w=1.0u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -523,7 +523,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 180 0 0 {name=M58
 l=0.13u
-w=1.5u
+w=2.0u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -531,7 +531,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 320 0 0 {name=M57
 l=0.13u
-w=0.74u
+w=1.0u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -540,7 +540,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2600 250 0 0 {name=l48 sig_type=std_logic lab=iqb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2320 880 0 0 {name=M52
 l=0.13u
-w=1.5u
+w=2.0u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -548,7 +548,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2320 1020 0 0 {name=M51
 l=0.13u
-w=0.74u
+w=1.0u
 ng=2
 m=1
 model=sg13_lv_nmos
@@ -556,7 +556,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 2680 880 0 0 {name=M54
 l=0.13u
-w=1.5u
+w=2.0u
 ng=2
 m=1
 model=sg13_lv_pmos
@@ -564,7 +564,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 2680 1020 0 0 {name=M53
 l=0.13u
-w=0.74u
+w=1.0u
 ng=2
 m=1
 model=sg13_lv_nmos

@@ -30,7 +30,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 -140 0 0 {name=M1
 l=0.13u
-w=0.37u
+w=0.415u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -38,7 +38,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -140 0 0 {name=M2
 l=0.13u
-w=0.37u
+w=0.415u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -94,7 +94,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 360 340 0 0 {name=M5
 l=0.13u
-w=0.37u
+w=0.415u
 ng=1
 m=1
 model=sg13_lv_nmos
@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 340 0 0 {name=M6
 l=0.13u
-w=0.37u
+w=0.415u
 ng=1
 m=1
 model=sg13_lv_nmos

@@ -17,8 +17,8 @@ kit's SG13_dev PCells, and no kit cell is copied or renamed.
 | duq_lsdn_4 | X = A, stronger drive | VDD, VSS | planned |
 | duq_isolo_1 | isolation, output held low | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss |
 | duq_isohi_1 | isolation, output held high | VDD, VSS | planned |
-| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt with CLK at equal edges and 50% duty, as from sg13g2_buf_2 or stronger (from sg13g2_buf_1 quad_phase fails at tt); quad_phase_mismatch open; open at ss, where it divides up to 1700 MHz on a 100 MHz grid (2800 MHz at tt), the min_period of its Liberty |
-| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; judged in the quad rows with duq_div2q_1, where adjacent phases overlap over mismatch (quad_gap_mismatch open) |
+| duq_div2q_1 | divide by 2, four quadrature phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty (two flip-flops on opposite edges) and Verilog at tt and ss; quad rows met at tt with CLK at equal edges and 50% duty, as from sg13g2_buf_2 or stronger (from sg13g2_buf_1 quad_phase and quad_width fail at tt); quad_phase_mismatch open; open at ss, where it divides up to 1600 MHz on a 100 MHz grid (2700 MHz at tt), the min_period of its Liberty |
+| duq_nor25_1 | NOR2 with matched inputs, 25% phases | VDD, VSS | drawn and clean in drc, lvs and abutment; Liberty and Verilog at tt and ss; judged in the quad rows with duq_div2q_1; adjacent phases keep apart over mismatch at tt (quad_gap_mismatch met, 0.28 ps to spare) |
 
 A cell is two kit rows high (7.56 um) on its own site, duq_double. Both outer rails are VSS and
 the middle rail is VDD, so a cell sits on any even kit row in either vertical orientation. The
@@ -53,8 +53,8 @@ the schematics in doc/pictures/ are copied.
 Two studies fill tables of the design notes and gate nothing. `make clk-drive` runs the quad
 bench at tt with CLK from each kit buffer (signoff/clk_drive.toml), and `make mismatch-study`
 runs the quad and chain benches on copies of the extracted netlists with the NOR and the
-divider's output inverters widened (duqshift/scaled.py), with 30 mismatch samples each. The
-second takes about 50 minutes with `JOBS=6`.
+divider's output inverters scaled (duqshift/scaled.py), with 30 mismatch samples each. The
+second takes about 10 minutes with `JOBS=6`.
 `.ci/run` is what CI runs: it installs the Python packages of requirements.txt and a few
 Debian packages, runs `make test` and prints signoff/pending.
 

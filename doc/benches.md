@@ -193,24 +193,24 @@ stand-in with the same clock and output stages reads 5.70 degrees.
 
 ### Results
 
-On the extracted cells (signoff run at the commit that set duq_nor25_1 back to 0.37 um NMOS,
-which the CI run repeats):
+On the extracted cells (signoff run at the commit that drew the divider's output inverters at 1.0
+/ 2.0 um and duq_nor25_1 at 0.415 um NMOS, which the CI run repeats):
 
 | Corner | Phase error (degrees) | Width error (points) | Least gap (ps) | Pair skews a / b (ps) | NOR d (ps) |
 |---|---|---|---|---|---|
-| tt | 1.56 | 1.02 | 7.05 | -7.41 / -6.95 | 0.15 |
+| tt | 1.37 | 1.55 | 12.31 | -6.64 / -6.16 | 6.09 |
 | ss | no figure: the divider skips clock edges at 2000 MHz | | | | |
-| tt, 30 mismatch samples | 1.26 to 4.67, sigma 0.90, 3 sigma about the mean 5.22 | 0.70 to 2.03 | -2.59 to 10.96, mean 3.27, sigma 3.14, 3 sigma below the mean -6.15 | | |
+| tt, 30 mismatch samples | 1.19 to 4.45, sigma 0.88, 3 sigma about the mean 5.25 | 1.34 to 2.81 | 2.08 to 14.78, mean 8.71, sigma 2.81, 3 sigma below the mean 0.28 | | |
 
 | Phase at tt | Position (degrees) | Spacing to the next (degrees) | Width (%) | Gap after it (ps) |
 |---|---|---|---|---|
-| ph0 | 0 | 90.10 | 24.32 | 7.06 |
-| ph1 | 90.10 | 91.56 | 24.60 | 8.29 |
-| ph2 | 181.66 | 88.88 | 23.98 | 7.05 |
-| ph3 | 270.54 | 89.46 | 24.01 | 8.41 |
+| ph0 | 0 | 90.33 | 23.86 | 12.31 |
+| ph1 | 90.33 | 91.37 | 24.05 | 13.35 |
+| ph2 | 181.70 | 89.05 | 23.50 | 12.36 |
+| ph3 | 270.75 | 89.25 | 23.45 | 13.37 |
 
-6 of the 30 mismatch samples overlap two adjacent phases, so quad_gap_mismatch is not met
-(Design notes, duq_nor25_1, Against mismatch).
+No mismatch sample overlaps two adjacent phases, and quad_gap_mismatch is met with 0.28 ps to
+spare (Design notes, duq_nor25_1, Against mismatch).
 
 ![the four phases at tt](pictures/quad_tt.svg)
 
@@ -283,16 +283,16 @@ On the extracted cells (the same signoff run as the quad results above):
 
 | Run | Phase error (degrees) | Width error (points) | Least gap (ps) | X widths (%) |
 |---|---|---|---|---|
-| tt | 3.19 | 4.49 | 74.95 | 20.51 to 21.44 |
-| tt, VDDH 3.6 V | 2.64 | 4.06 | 68.98 | 20.94 to 21.81 |
-| ss | 1.00 | 3.22 | 144.86 | 21.79 to 22.38 |
-| ss, VDDH 3.6 V | 1.00 | 2.63 | 108.01 | 22.37 to 23.12 |
+| tt | 3.36 | 4.91 | 82.41 | 20.09 to 21.05 |
+| tt, VDDH 3.6 V | 2.78 | 4.44 | 75.82 | 20.57 to 21.45 |
+| ss | 0.98 | 3.38 | 153.92 | 21.62 to 22.19 |
+| ss, VDDH 3.6 V | 0.97 | 2.84 | 119.41 | 22.16 to 22.88 |
 | tt, CLK 2000 MHz | no figure: x0 peaks at 0.2% of VDDH | | | |
 
 Every X is narrower than 25%, because both cells on the path delay a rise more than a fall. In the
-tt deck, run again with ph0, the isolation cell's output and x0 written out, ph0 is 491 ps wide
-at VDD/2, 469 ps after duq_isolo_1 and 414 ps at X. At 2000 MHz the 250 ps phases are shorter
-than the 432 ps shortest pulse of duq_lsup_1 at tt.
+tt deck of the first drawn cells (NOR NMOS 0.37 um), run again with ph0, the isolation cell's
+output and x0 written out, ph0 was 491 ps wide at VDD/2, 469 ps after duq_isolo_1 and 414 ps at
+X. At 2000 MHz the 250 ps phases are shorter than the 432 ps shortest pulse of duq_lsup_1 at tt.
 
 ## Divider rate (div2q_fmax)
 

@@ -135,10 +135,11 @@ passed too. The figure was measured with that ramp only.
 
 | Corner | Highest CLK that divides | min_period | First point that fails |
 |---|---|---|---|
-| tt | 2800 MHz | 0.357143 ns | 2900 MHz, Q0 stops switching |
-| ss | 1700 MHz | 0.588235 ns | 1800 MHz, Q0 stops switching |
+| tt | 2700 MHz | 0.37037 ns | 2800 MHz, Q0 stops switching |
+| ss | 1600 MHz | 0.625 ns | 1700 MHz, Q0 stops switching |
 
-These are the figures of the Liberty files built by `make lib` at commit 64cd382.
+These are the figures of the Liberty files built by `make lib` with the output inverters of 1.0 /
+2.0 um, in the commit that drew them.
 
 ### Checks on the method
 
@@ -168,10 +169,11 @@ Near the boundary the latch resolves slowly, within 1 to 2 ns at ss, so the widt
 1 ns lie up to 6% above the boundary that this check finds at 2 ns. signoff's arcs check asks that
 the cell works at the stated width and is disturbed 30% short of it.
 
-On the drawn cell, the Liberty of commit c9ffff8 states 137.9 ps (high) and 143.1 ps (low) at
-tt and 231.3 and 235.4 ps at ss, at the fastest slew (18.6 ps). In the CI run of that commit
-signoff's arcs check found the cell working at 145.6 and 150.8 ps and disturbed at 96.6 and
-100.2 ps at tt, and working at 243.6 and 247.7 ps and disturbed at 161.9 and 164.8 ps at ss.
+On the first drawn cell, with output inverters of 0.74 / 1.5 um, the Liberty of commit c9ffff8
+states 137.9 ps (high) and 143.1 ps (low) at tt and 231.3 and 235.4 ps at ss, at the fastest slew
+(18.6 ps). In the CI run of that commit signoff's arcs check found the cell working at 145.6 and
+150.8 ps and disturbed at 96.6 and 100.2 ps at tt, and working at 243.6 and 247.7 ps and
+disturbed at 161.9 and 164.8 ps at ss.
 
 tests/test_min_period.py reads the kit's Liberty and the shipped one of each corner into
 OpenSTA and times one duq_div2q_1 with its CLK on a port. The clocks that it expects flagged or
