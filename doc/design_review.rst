@@ -411,3 +411,9 @@ Found during the work on duq_div2q_1 and duq_nor25_1
      - medium
      - Two fingers of 1.0 / 2.0 um at the same footprint: 1600 MHz.
      - min_period in the Liberty (make lib).
+   * - 23
+     - A drain strip 0.415 um wide has its middle half a grid off, and a via and its wire drawn
+       about it rounded their edges apart, so duq_nor25_1 failed M2.c.
+     - medium
+     - Shapes drawn about a point (vias, wires, contacts, gate bars) snap the point first.
+     - tests/test_route.py (jumper off the grid), and drc in signoff run.

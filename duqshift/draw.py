@@ -163,10 +163,12 @@ class Cell:
         self.devices.append(device)
         return device
 
-    # wires and vias
+    # wires and vias. A shape drawn about a point snaps the point first: rect snaps each edge on
+    # its own, so a point half a grid off would round a via's edges and its wire's differently.
 
     def cut(self, lower, x, y, lower_vertical=True, upper_vertical=True, grow=False):
         """One via cut at (x, y), each pad long along the direction of its own wire."""
+        x, y = snap(x), snap(y)
         cut = VIAS[lower]
         upper = METALS[METALS.index(lower) + 1]
         size = self.rules["V1_a"] if cut == "Via1" else self.rules["Vn_a"]
@@ -191,6 +193,7 @@ class Cell:
 
     def via(self, lower, x, y, count_x=1, count_y=1):
         """An array of via cuts centred at (x, y), with pads that meet the area rules."""
+        x, y = snap(x), snap(y)
         upper = METALS[METALS.index(lower) + 1]
         cut = VIAS[lower]
         size = self.rules["V1_a"] if cut == "Via1" else self.rules["Vn_a"]
@@ -214,6 +217,7 @@ class Cell:
 
     def wire(self, layer, x1, y1, x2, y2, width=None):
         """A straight wire of the layer's routing width between two points on one axis."""
+        x1, y1, x2, y2 = snap(x1), snap(y1), snap(x2), snap(y2)
         width = width or self.template["tracks"][layer]["width"]
         half = width / 2
         if abs(x1 - x2) < 1e-9:
@@ -224,6 +228,7 @@ class Cell:
 
     def poly_contact(self, x, y):
         """Poly pad with one contact and a Metal1 pad, centred at (x, y)."""
+        x, y = snap(x), snap(y)
         half = self.rules["Cnt_a"] / 2
         pad = half + self.rules["Cnt_d"]
         self.rect("GatPoly", x - pad, y - pad, x + pad, y + pad)
@@ -236,6 +241,7 @@ class Cell:
         The fingers are extended from their end on that side to the bar.
         """
         half = self.pad_half
+        y = snap(y)
         above = y > device.box.center().y
         for gate in device.gates:
             if above:

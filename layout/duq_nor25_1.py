@@ -12,7 +12,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from duqshift import frame  # noqa: E402
-from duqshift.draw import Cell, snap  # noqa: E402
+from duqshift.draw import Cell  # noqa: E402
 from duqshift.place import Placer, Plan, Rows, sites, track  # noqa: E402
 from duqshift.route import Router  # noqa: E402
 
@@ -101,8 +101,7 @@ route.riser(riser["B"], (lanes["lower"][1], y), ())
 # pin in the upper outer lane, which the upper NMOS drains run onto
 y_pin = lanes["upper"][0]
 lower_drains = placer.strips_on("M2_M1", "Y")
-# on the grid, which the middle of a strip need not be, so that the wire encloses its vias
-jumper_y = snap(lower_drains[0].center().y)
+jumper_y = lower_drains[0].center().y
 route.jumper(lower_drains, jumper_y)
 
 # The short drains under the jumper's vias run down to M1.b above the rail, for the least

@@ -75,6 +75,17 @@ def test_jumper_joins_strip_centres():
     assert len(boxes(cell, "Via1")) == 2
 
 
+@pytest.mark.parametrize("y", [5.0, 5.0025, 4.9975])
+def test_jumper_encloses_its_vias_off_the_grid(y):
+    # a strip's middle lies half a grid off when its width is an odd number of grid steps
+    cell, route = router()
+    route.jumper((db.DBox(1.0, 4.0, 1.16, 6.0), db.DBox(3.0, 4.0, 3.16, 6.0)), y)
+    enclosure = round(cell.rules["Vn_c"] / cell.layout.dbu)
+    vias = cell.region("Via1")
+    assert vias.count() == 2
+    assert (vias.sized(enclosure) - cell.region("Metal2")).is_empty()
+
+
 def device(gate_length):
     gate = db.DBox(2.0, 4.2, 2.0 + gate_length, 5.0)
     return SimpleNamespace(name="M1", gates=[gate], box=db.DBox(1.5, 4.3, 3.5, 4.9))
